@@ -1,0 +1,59 @@
+* Ridcav op-amp open-loop gain at both ends of the output range
+
+xbias VDD 0 VBP VBN ridcav_bias
+xamp VDD 0 VR1 INN OUT VBP VBN ridcav_opamp
+
+* supply and reference pins, as in the converter's fixture
+vvdd vdd_drv 0 {vdd}
+rvdd vdd_drv VDD 1
+vvr1 vr1_drv 0 0.35
+rvr1 vr1_drv VR1 100
+cvr1 VR1 0 10p
+
+* phase 2 load: CF in series with SNS, and the ADC's sampling capacitor
+cload OUT 0 0.9p
+radc OUT adc 200
+cadc adc 0 0.5p
+
+* DC servo: holds OUT at the target through INN and opens above 1 Hz, where
+* the 1 F capacitor takes over INN and the test signal drives it alone
+vtarget target 0 0.35
+bservo servo_drive 0 v=v(VR1)+v(OUT)-v(target)
+lservo servo_drive INN 1e9
+cinject INN test 1
+vtest test 0 dc 0 ac 1
+
+.control
+save v(OUT) v(VDD) v(xamp.tail)
+
+* output at 0.35 V
+op
+let vsd_tail = v(VDD) - v(xamp.tail)
+* The tail's saturation voltage is a device quantity, which only the
+* schematic netlist names this way.
+let vdsat_tail = abs(@m.xamp.xm5.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_margin_v = vsd_tail - vdsat_tail
+let vout_low_v = v(OUT)
+print tail_margin_v vout_low_v
+ac dec 20 10 1g
+meas ac gain_db_low find vdb(OUT) at=10
+meas ac ugf_hz when vdb(OUT)=0 fall=1
+let gain_db = gain_db_low
+let ugf_mhz = ugf_hz / 1e6
+print gain_db ugf_mhz
+
+* output at 1.29 V
+alter vtarget dc = 1.29
+op
+let vout_high_v = v(OUT)
+print vout_high_v
+ac dec 20 10 1k
+meas ac gain_db_high find vdb(OUT) at=10
+let gain_db = gain_db_high
+print gain_db
+
+* analysis CPU time, for the run's time budget
+rusage time
+.endc
+
+.end

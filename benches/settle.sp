@@ -1,0 +1,91 @@
+* Ridcav settling after a full-scale Cx step, against the same sequence clocked ten times slower
+
+.param rate=2meg rest=600f
+.param period={1/rate} tscale=1
+.param unit_cr={sw_cap_mim_ca*pow(2.3+sw_cap_mim_dw*1e6, 2)}
+.param code={floor(rest/unit_cr+0.5)}
+.param csensor={rest}
+.param tick={period*tscale}
+
+.include fixture.spice
+xdut VDD 0 VR1 VR2 CLK EXC SNS VOUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM CMP ridcav
+.include ../ip/ridcav.spice
+
+* supplies and pins
+vvdd vdd_drv 0 {vdd}
+vvr1 vr1_drv 0 0.35
+vvr2 vr2_drv 0 1.25
+vclk clk_drv 0 pulse({vdd} 0 {tick/2} 1n 1n {tick/2-1n} {tick})
+bclkn clkn_drv 0 v={vdd}-v(clk_drv)
+vtrim trim_drv 0 0
+vcode0 code0_drv 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vcode1 code1_drv 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 code2_drv 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vcode3 code3_drv 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vcode4 code4_drv 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vcode5 code5_drv 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vtick tick_flag 0 {tick}
+
+* Full-scale step: 1040 fF whose drive plate follows the sensor's drive in
+* periods 3 to 5 and rests at VR1 otherwise. It switches in the middle of
+* phase 1, while the reset holds SNS.
+vstep step_on 0 pwl(0 0 {3.25*tick} 0 {3.25*tick+1n} 1 {6.25*tick} 1 {6.25*tick+1n} 0)
+bstep step_plate 0 v=v(exc_s)*v(step_on)+v(VR1)*(1-v(step_on))
+cstep step_plate sns_s 1040f
+
+.control
+save v(VOUT) v(VR1) v(tick_flag)
+let nsamples = 9
+let fast = vector(nsamples)
+let slow = vector(nsamples)
+
+* fast run
+op
+let tk = v(tick_flag)
+let tstop = 9.2*tk
+let tmax = tk/250
+tran 0.2n $&tstop 0 $&tmax
+let tk = v(tick_flag)[0]
+let k = 0
+dowhile k lt nsamples
+  let at_time = (k+1)*tk
+  meas tran vsample find v(VOUT) at=$&at_time
+  let fast[k] = vsample
+  let k = k+1
+end
+
+* the same sequence, ten times slower
+alterparam tscale=10
+reset
+op
+let tk = v(tick_flag)
+let tstop = 9.2*tk
+let tmax = tk/250
+tran 2n $&tstop 0 $&tmax
+let tk = v(tick_flag)[0]
+let k = 0
+dowhile k lt nsamples
+  let at_time = (k+1)*tk
+  meas tran vsample find v(VOUT) at=$&at_time
+  let slow[k] = vsample
+  let k = k+1
+end
+
+* error of every conversion after the first, as a share of the span
+let span = slow[5]-slow[2]
+let err = abs(fast-slow)
+let up = vecmax(err[3,5])
+let down = vecmax(err[6,8])
+let worst = vecmax(err[1,8])
+let error_pct = 100*worst/span
+let up_pct = 100*up/span
+let down_pct = 100*down/span
+echo "span_v = $&span"
+echo "error_up_pct_fs = $&up_pct"
+echo "error_down_pct_fs = $&down_pct"
+echo "error_pct_fs = $&error_pct"
+print fast slow
+
+* analysis CPU time, for the run's time budget
+rusage time
+.endc

@@ -1,0 +1,59 @@
+* Ridcav transfer over the full Cx range at the trimmed code
+
+.param rest=600f kstep=0
+.param period=500n
+.param unit_cr={sw_cap_mim_ca*pow(2.3+sw_cap_mim_dw*1e6, 2)}
+.param code={floor(rest/unit_cr+0.5)}
+.param csensor={rest+kstep*104f}
+
+.include fixture.spice
+xdut VDD 0 VR1 VR2 CLK EXC SNS VOUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM CMP ridcav
+.include ../ip/ridcav.spice
+
+* supplies and pins
+vvdd vdd_drv 0 {vdd}
+vvr1 vr1_drv 0 0.35
+vvr2 vr2_drv 0 1.25
+vclk clk_drv 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
+bclkn clkn_drv 0 v={vdd}-v(clk_drv)
+vtrim trim_drv 0 0
+vcode0 code0_drv 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vcode1 code1_drv 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 code2_drv 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vcode3 code3_drv 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vcode4 code4_drv 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vcode5 code5_drv 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vcodeflag code_flag 0 {code}
+
+.control
+save v(VOUT) v(code_flag)
+let npoints = 11
+let vout_k = vector(npoints)
+
+* one conversion set for each Cx, sampled at the end of the third period
+let k = 0
+dowhile k lt npoints
+  alterparam kstep = $&k
+  reset
+  tran 0.2n 1.52u 0 2n
+  meas tran vsample find v(VOUT) at=1.5u
+  let vout_k[k] = vsample
+  let k = k+1
+end
+let trimcode = v(code_flag)[0]
+
+* end-point line
+let span = vout_k[10]-vout_k[0]
+let line = vout_k[0]+span*vector(npoints)/10
+let deviation = abs(vout_k-line)
+let inl = 100*vecmax(deviation)/span
+let peak = vecmax(vout_k)
+echo "code = $&trimcode"
+echo "span_v = $&span"
+echo "vout_peak_v = $&peak"
+echo "inl_pct_fs = $&inl"
+print vout_k deviation
+
+* analysis CPU time, for the run's time budget
+rusage time
+.endc

@@ -1,0 +1,160 @@
+Design notes
+============
+
+Each entry is a failure met while the first circuit was built, with what
+caused it and what was changed. All of them were seen on schematics with
+estimated wire loads, at the corner named.
+
+Bias and start-up
+-----------------
+
+Start-up stalled at tt and ss_cold
+   The first start-up injected from the mirror gate into VBN, with its own
+   gate pulled up from the mirror gate. As the mirror gate fell the injector
+   lost its drive, while the standard-Vt core still carried only tens of nA
+   and crept for microseconds. The injector now pulls the mirror gate to VSS
+   through a low-Vt NMOS, and a weak 8 um long pull-down keeps it on until
+   VBN is near its final value.
+
+A low-Vt core started by itself
+   A core with low-Vt PMOS mirrors, and a smaller standard-Vt core, both
+   started from leakage at ff_hot and at tt with the injector disconnected,
+   so the planted start-up fault would have passed. The core now uses wide,
+   long standard-Vt PMOS (16/2 um) and 4/2 um NMOS, which stay off through
+   the 10 us ramp at every corner and at the five crossings.
+
+A pull-up from VDD kicked the core on
+   A pull-up for the injector's gate taken from VDD drew up to 56 nA of
+   static current at ff_hot, and its gate capacitance coupled the rise of
+   the start node into VBN, which started the core with the injector
+   disconnected. The pull-up now comes from the mirror gate through a narrow
+   low-Vt device, and its leakage is under 1 nA.
+
+Op-amp
+------
+
+Input pair in triode at ff_hot
+   With a standard-Vt mirror and second stage, the first-stage output sat at
+   about 0.78 V, less than a saturation voltage below the tail, and the gain
+   at ff_hot was 11 to 16 dB. Low-Vt NMOS for the mirror and second stage,
+   with the pair's n-well on VDD, gave the pair back about 0.4 V of
+   drain-source voltage.
+
+Gain short at ff_hot and at ff, 1.62 V, 85 C
+   The gain was 55 dB at ff_hot and 59.7 dB at the crossing, because the
+   short pair had a low output resistance and the second stage was near the
+   edge of saturation with OUT at 0.35 V. The pair went to 120/1.5 um and
+   the second stage to 144/0.75 um, and the nulling resistor from about 1 to
+   1.4 kohm to win back the phase margin that the larger pair cost.
+
+Nulling resistor too large
+   The first nulling resistor (2.3 kohm) put the left half-plane zero near
+   the unity-gain frequency, and the open-loop crossing read over 200 MHz.
+   It was resized together with the pair.
+
+Switch network and trim array
+-----------------------------
+
+Non-overlap spread too wide
+   The first phase generator, an RC delay on res_high_po and a MIM with
+   plain receivers, gave 2.2 ns of non-overlap at ff_hot and 4.1 ns at
+   ss_cold. The resistor and the MIM move in the same direction as the gate
+   delays over the corners. Receivers with a weak long NMOS (0.42/0.5 um) and
+   a strong PMOS now trip near VDD - abs(Vtp) on the rising ramp, which
+   cancels part of the spread. The ratio is 1.36, and the three corners lie
+   in 3.3 to 4.6 ns. Two crossings still fall outside 3 to 5 ns (see the
+   open items).
+
+PH1E led by too much at ss_cold
+   The early phase led PH1 by 2.4 to 2.9 ns at ss_cold, because the PMOS of
+   the 0.5/1 um driver was comparable to the delay resistor there and the PH1
+   path had two more gates than the PH1E path. A 1/4 um driver, two more
+   inverters on the PH1E path and a 12.5 um resistor give 1.1 to 1.7 ns at
+   the three corners.
+
+Reset switch sized from a small test device
+   The reset switch was first sized at 12 um from a 1 um test device. A wide
+   device does better per micron, so 10 um (132 ohm at ss_cold) is enough,
+   and the injection fell from 10.8 to 9.1 fF referred to Cx at tt.
+
+Comparator and trim logic
+-------------------------
+
+Latch too slow at ss_cold
+   With standard-Vt PMOS inputs the StrongARM latch took 7.5 to 8.4 ns to
+   decide at ss_cold, and decided wrong once phase 1 moved INP. Its gates sit
+   near 0.55 V, where pfet_01v8 has almost no overdrive. The inputs and the
+   cross pair are now pfet_01v8_lvt, and the decision takes 1.25 ns.
+
+Leakage with EN low at ff_hot
+   The comparator drew 2 uA with EN low at ff_hot with a low-Vt latch tail,
+   and 0.5 uA with 0.15 um logic devices. A standard-Vt tail and l=0.18 um on
+   every logic gate bring it to about 10 nA static.
+
+Systematic latch offset
+   The SR latch's NOR inputs loaded the two latch outputs unequally, so a
+   -1 mV input still decided high, more than 8 mV of offset at the latch.
+   Equal inverters now buffer both outputs into a NAND SR latch, and +-0.05
+   mV resolves at tt.
+
+Low preamplifier gain at ff_hot
+   With the pair's n-well on its sources the tail sat only 0.13 V above the
+   drains and the gain fell to 4.3. Tying the well to VDD raised the source
+   and gave a gain of 8.1 with the real bias.
+
+Preamplifier tail too weak on the real bias
+   A 12/1 um tail carried only 6.7 uA from VBP, which left the preamplifier
+   outputs at 0.22 V. Three fingers that match the bias mirror's 2/0.5 um
+   give 12.5 uA at tt.
+
+Comparator offset above its budget
+   A 14-sample mismatch run at tt gave 1.65 mV sigma against the 1.2 mV of
+   the baseline budget. With the kit's matching constant for pfet_01v8_lvt a
+   60 um2 pair alone would give 1.9 mV, so the budget's area was short. The
+   pair is 240 um2 each. Of the rest, about 0.9 mV comes from the latch,
+   where a larger latch slowed ss_cold to 2 ns without a clear gain. The
+   baseline row still has room (8.9 fF worst of 18 samples against 20 fF),
+   and we keep the design until the mismatch runs of every corner are in.
+
+Logic stepping twice per period
+   The adc_bridge on CLK had separate low and high thresholds. The band
+   between them reads as unknown, and the logic counted 1 to x to 0 as two
+   falling edges. Equal thresholds at vdd/2 fixed it.
+
+Asynchronous reset that never fired
+   d_cosim starts the logic's inputs at 0, so rst_n held low from t = 0 makes
+   no edge and the registers stayed unknown. The benches pulse rst_n low from
+   20 to 60 ns.
+
+Benches
+-------
+
+Settling error was numerical
+   With ngspice's default reltol of 1e-3 the settling bench read 0.037% of
+   full scale at tt, the same at 2 and 4 MS/s. The two runs it compares
+   (fast and ten times slower) differed by a nearly constant 0.1 to 0.3 mV,
+   which is the simulator's tolerance, not settling. With reltol 1e-4 for
+   every run the figure is 0.0014% at 2 MS/s and 0.026% at 4 MS/s, and the
+   trim bench's calibration and search decks agree within 0.1 fF.
+
+Second DC solution in the phase 2 loop bench
+   With CLK held low, the first servo drove SNS to VR1 + VOUT - target. At
+   Cx 1640 fF the operating point settled with SNS clamped near -0.7 V by
+   the junctions on SNS, which turned the reset switch on (its gate at 0 V)
+   and held VOUT at 0.23 V, so the loop gain was -155 dB. The servo's gain
+   is now 0.25, so SNS stays within about 0.3 V of VR1 and the reset switch
+   stays off.
+
+The servo's inductor carried a current into the transient
+   The servo was closed (1 ohm) in the operating point that starts the
+   phase 2 transient. Its 1e12 H inductor then held the current of that
+   operating point through the whole transient, and the conversion read
+   VOUT near 0 V. The servo is now open (1e15 ohm) through the transient
+   and closed only for the operating point that is held in phase 2.
+
+ngspice control expressions
+   In a .control block, ``>`` and ``<`` are taken as output and input
+   redirection, so ``let flag = x > 1.5`` wrote a file named 1.5 and left
+   the flag true. The benches use ``gt`` and ``lt``. The kit's models also
+   define a user function ``max`` of two arguments, so the benches take the
+   largest element of a vector with ``vecmax``.

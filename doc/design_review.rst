@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each finding below was
+worked as a concrete failing case, and the plan was changed before design
+started. The last column names the row, bench or run in this project that
+covers the finding now. A second round of cases, found later by reading the
+plan and the specification, follows in its own table.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A standard-Vt transmission gate from CF to VOUT is off from about
+       0.72 to 1.0 V at ss, 1.62 V, -20 C, so settling, linearity and phase
+       margin fail there.
+     - high
+     - A transmission gate of low-Vt devices (nfet_01v8_lvt 20/0.15 and
+       pfet_01v8_lvt, sized in the switch block), shown below 2 kohm over
+       0.34 to 1.29 V instead of a bootstrapped NMOS.
+     - Row cf_switch_ron (bench cfswitch) at every corner; transfer INL
+       (row nonlinearity) at ss_cold.
+   * - R2
+     - The reset switch's resistance in series with up to 4.5 pF on SNS puts
+       the phase 1 second pole too close to the crossover at ff_hot.
+     - high
+     - Reset switch NMOS only, at most 150 ohm; second stage near 270 uA;
+       second pole counted with the switch.
+     - Row phase_margin (bench loop) in phase 1 at Cx 1640 fF, codes 0 and
+       63, every corner.
+   * - R3
+     - CF built from 100 small units misses the span row at the low MIM
+       corner and lets VOUT reach 1.33 V.
+     - medium
+     - CF is 10 units of 117 fF.
+     - Rows span and span_typical (bench transfer), which also prints the
+       peak VOUT.
+   * - R4
+     - A standard-Vt PMOS pair at 0.35 V input leaves the tail no headroom
+       at ss_cold.
+     - high
+     - pfet_01v8_lvt input pairs in the op-amp and the comparator's
+       preamplifier.
+     - Bench opamp prints the tail's Vsd - Vdsat (tail_margin_v) at every
+       corner; row settling_error at ss_cold.
+   * - R5
+     - A start-up bench that compares the bias with its own final value
+       passes a bias that never starts.
+     - high
+     - The reference is an operating point held in the conducting state; a
+       bias that never gets there prints the remaining run time.
+     - Row startup_time, the planted fault startup_injector_open, and the
+       project row startup_injector.
+   * - R6
+     - A phase 2 loop bench with VOUT shorted to SNS at DC judges the loop
+       at 0.35 V, not where the conversion settles.
+     - medium
+     - A servo, open above a fraction of a hertz, holds VOUT at the settled
+       value of the same conversion, clamped to 0.35 to 1.29 V.
+     - Bench loop, phase 2, every corner (prints vout_held_v).
+   * - R7
+     - TRIM raised with the first trial leaves the half unit out of the MSB
+       decision, so a rest just below the 32-unit carry ends one LSB off.
+     - medium
+     - TRIM rises one full period before the first trial.
+     - RTL timing in ridcav_trim; row trim_rounding (carry, 0.45 and 0.55
+       of an LSB) at every corner.
+   * - R8
+     - VR2 applied before VDD forward-biases the p+ diffusions of the VR2
+       switches into their wells.
+     - medium
+     - Power-up rule: VR1 and VR2 at most VDD + 0.3 V.
+     - Listed case (see the open items): one start-up run with VR2 first,
+       printing the VR2 pin current.
+   * - R9
+     - The CI time estimate was low; the trim row alone is 144 runs.
+     - medium
+     - Trim bench capped at ten periods; planted faults on short rows only.
+     - CPU time by row of the first whole CI run, in the README.
+   * - R10
+     - The noise budget left out the op-amp noise sampled in phase 1.
+     - medium (stretch)
+     - Budget corrected.
+     - Bench noise at Cx 100 and 1640 fF, every corner.
+   * - R11
+     - 4 MS/s misses at ss_cold with the first GBW target.
+     - low (stretch)
+     - GBW target 35 MHz at ss_cold where power allows.
+     - Stretch row settling_error_4msps.
+   * - R12
+     - The phase 2 feedback factor range was wrong (every CR unit is always
+       on SNS).
+     - low
+     - Range corrected to 0.26 to 0.44.
+     - Bench loop, phase 2, codes 0 and 63.
+   * - R13
+     - The CR unit departs from the nominal 10 fF without saying so.
+     - low
+     - Unit 12.0 fF typical, recorded as a departure with its reason.
+     - README and trim bench at ff_hot, rest 600 fF.
