@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl run test unit signoff vr2-first clean
+.PHONY: all rtl run test unit signoff results vr2-first clean
 
 all: rtl
 
@@ -37,6 +37,12 @@ signoff:
 test: all unit
 	@status=0; signoff run signoff/ridcav.toml || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# README tables from the last signoff run
+results:
+	$(PYTHON) scripts/results_table.py
+	@echo
+	$(PYTHON) scripts/cpu_time.py
 
 # power-up with VR2 ahead of VDD, a listed case against the power-up rule
 vr2-first:

@@ -71,8 +71,6 @@ else
   echo "cfswitch: reference leg or switch conductance out of range, no figure"
 end
 
-* analysis CPU time, for the run's time budget
-rusage time
 .endc
 
 .end

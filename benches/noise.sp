@@ -21,13 +21,7 @@ vvr1 vr1_drv 0 0.35
 vvr2 vr2_drv 0 1.25
 vclk clk_drv 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
 bclkn clkn_drv 0 v={vdd}-v(clk_drv)
-vtrim trim_drv 0 0
-vcode0 code0_drv 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vcode1 code1_drv 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 code2_drv 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vcode3 code3_drv 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vcode4 code4_drv 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vcode5 code5_drv 0 {vdd*(floor(code/32)-2*floor(code/64))}
+.include code_pins.spice
 vcsns csns_flag 0 {csns_total}
 * .noise wants an input source with an AC value; only output noise is used
 vnoise_ref noise_ref 0 dc 0 ac 1
@@ -88,6 +82,4 @@ foreach point 1 2
   echo "input_ff_rms = $&total"
 end
 
-* analysis CPU time, for the run's time budget
-rusage time
 .endc

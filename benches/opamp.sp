@@ -52,8 +52,6 @@ meas ac gain_db_high find vdb(OUT) at=10
 let gain_db = gain_db_high
 print gain_db
 
-* analysis CPU time, for the run's time budget
-rusage time
 .endc
 
 .end

@@ -17,13 +17,7 @@ vvr1 vr1_drv 0 0.35
 vvr2 vr2_drv 0 1.25
 vclk clk_drv 0 pulse({vdd} 0 {tick/2} 1n 1n {tick/2-1n} {tick})
 bclkn clkn_drv 0 v={vdd}-v(clk_drv)
-vtrim trim_drv 0 0
-vcode0 code0_drv 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vcode1 code1_drv 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 code2_drv 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vcode3 code3_drv 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vcode4 code4_drv 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vcode5 code5_drv 0 {vdd*(floor(code/32)-2*floor(code/64))}
+.include code_pins.spice
 vtick tick_flag 0 {tick}
 
 * Full-scale step: 1040 fF whose drive plate follows the sensor's drive in
@@ -86,6 +80,4 @@ echo "error_down_pct_fs = $&down_pct"
 echo "error_pct_fs = $&error_pct"
 print fast slow
 
-* analysis CPU time, for the run's time budget
-rusage time
 .endc

@@ -18,13 +18,7 @@ vvr2 vr2_drv 0 dc 1.25 pwl(0 0 10u 1.25)
 vclock clock_unit 0 dc 1 pulse(1 0 {period/2} 1n 1n {period/2-1n} {period})
 bclk clk_drv 0 v=v(vdd_drv)*v(clock_unit)
 bclkn clkn_drv 0 v=v(vdd_drv)-v(clk_drv)
-vtrim trim_drv 0 0
-vcode0 code0_drv 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vcode1 code1_drv 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 code2_drv 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vcode3 code3_drv 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vcode4 code4_drv 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vcode5 code5_drv 0 {vdd*(floor(code/32)-2*floor(code/64))}
+.include code_pins.spice
 
 * Reference: the operating point at full supply, with the multiplier held in
 * its conducting state whatever the start-up does. The nodeset has no hold on
@@ -62,8 +56,6 @@ meas tran branch_a find branch_i at=16u
 let injector_pct = (injector_a + pullup_a) / branch_a * 100
 print injector_pct
 
-* analysis CPU time, for the run's time budget
-rusage time
 .endc
 
 .end

@@ -107,3 +107,41 @@ First round
      - low
      - Unit 12.0 fF typical, recorded as a departure with its reason.
      - README and trim bench at ff_hot, rest 600 fF.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The trim logic and the tester's stored code both want the CODE pins.
+       After a power cycle, a reset clears the search register, so a part
+       trimmed to code 50 for a 600 fF rest converts at code 0 and clips,
+       while every row still passes.
+     - high
+     - The logic takes the stored code on code_static and drives CODE from
+       the search register only while TRIM or DONE is high. One driver
+       reaches CODE at any time.
+     - Row stored_code: at every corner a reset with no search, the stored
+       code for a 600 fF rest on code_static, then a conversion at rest and
+       one stepped by 1040 fF, residue within 0.65 LSB. Unit tests of the
+       trim bench fail when a search ran or CODE differs from the stored
+       code.
+   * - S2
+     - settling_error and model_error are required on extracted
+       transistors, but this configuration judges schematics. Layout
+       capacitance on SNS and in the op-amp could take settling over 0.1%
+       with the schematic row still passing.
+     - high
+     - A configuration of kind analog must run settle (2 MS/s, both rests,
+       every corner) and the model comparison on the converter with the
+       extracted core. Both stay open until then.
+     - Open item extracted_rows; the core is not drawn yet (open item
+       core_layout).

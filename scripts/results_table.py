@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Results table for the README, from the values that a signoff run leaves behind."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+VIEWS = {"schematic": "schematic", "configured": "model", "layout": "extracted"}
+
+
+class TableError(Exception):
+    pass
+
+
+def rows_of(config):
+    """Every [[spec]] row of the configuration and the file that it includes."""
+    data = tomllib.loads(config.read_text())
+    rows = list(data.get("spec", []))
+    if "include" in data:
+        rows = tomllib.loads((config.parent.parent / data["include"]).read_text()).get("spec", []) + rows
+    return rows
+
+
+def margin(row, value):
+    found = [value - row["min"]] if "min" in row else []
+    found += [row["max"] - value] if "max" in row else []
+    return min(found)
+
+
+def limit_text(row):
+    parts = [f">= {row['min']:g}"] if "min" in row else []
+    parts += [f"<= {row['max']:g}"] if "max" in row else []
+    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def read_values(path):
+    """{row: [(corner, where, value, view)]}; a garbled line fails."""
+    found = {}
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise TableError(f"{path}: unexpected columns {reader.fieldnames}")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise TableError(f"{path}: row {line['row']} has the value {line['value']!r}") from None
+            corner = line["where"].split()[0]
+            if line["netlist"] not in VIEWS:
+                raise TableError(f"{path}: unknown netlist {line['netlist']!r}")
+            found.setdefault(line["row"], []).append((corner, line["where"], value, VIEWS[line["netlist"]]))
+    return found
+
+
+def table(rows, values):
+    lines = ["| Row | Figure | Limit | tt | ss_cold | ff_hot | Worst at | View | Status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        measured = values.get(row["name"], [])
+        cells = []
+        for corner in CORNERS:
+            here = [value for where_corner, _, value, _ in measured if where_corner == corner]
+            cells.append(f"{min(here, key=lambda value: margin(row, value)):.4g}" if here else "")
+        if measured:
+            _, where, worst, view = min(measured, key=lambda entry: margin(row, entry[2]))
+            status = "met" if margin(row, worst) >= 0 else "missed"
+        else:
+            where, view, status = "", "", "not measured"
+        if row.get("stretch"):
+            status += " (stretch)"
+        lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {where} | {view} | {status} |")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "ridcav.toml")
+    parser.add_argument("--values", type=Path, default=ROOT / "build" / "signoff" / "ridcav" / "spec" / "values.csv")
+    args = parser.parse_args()
+    if not args.values.is_file():
+        raise TableError(f"{args.values} is missing: run make test first")
+    print(table(rows_of(args.config), read_values(args.values)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except TableError as error:
+        print(f"results table: {error}", file=sys.stderr)
+        sys.exit(1)
