@@ -158,3 +158,21 @@ ngspice control expressions
    the flag true. The benches use ``gt`` and ``lt``. The kit's models also
    define a user function ``max`` of two arguments, so the benches take the
    largest element of a vector with ``vecmax``.
+
+Open
+----
+
+Noise above the stretch row
+   The noise estimate is 0.64 to 0.97 fF rms against the stretch row's
+   0.25 fF, worst at ff_hot with Cx 1640 fF. At tt it is white: integrating
+   from 1 MHz instead of 1 kHz gives the same. Phase 1 gives 0.5 to 0.8 fF,
+   because the op-amp's noise reaches SNS over the whole phase 1 bandwidth
+   (a crossover of 44 to 59 MHz), and phase 2 gives about 0.4 fF. A larger Cc
+   or a narrower phase 1 bandwidth would lower it, at the cost of settling
+   time. Not changed yet.
+
+4 MS/s at ss_cold
+   At 4 MS/s the settling error is 0.114% of full scale at ss_cold with a
+   600 fF rest, against 0.1%, and 0.027% at tt. The 125 ns phase 2 leaves
+   too little time after slewing a full-scale step at ss_cold. Not changed
+   yet.

@@ -24,7 +24,61 @@ search sets once in production, so that the full 0.8 V span is left for the sign
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `make test` (that is, `signoff run signoff/ridcav.toml`)
+on commit 7ccb6d4 in a fresh clone on 2026-12-23, which ended in SIGNOFF OPEN. Every figure is from the
+schematic view (hand-written SPICE with junction areas and estimated wire loads): no block is drawn yet,
+and the model does not exist yet. Each corner column holds the worst value of the row at that corner,
+over its conditions and, for baseline_error, over 16 fixed-seed mismatch samples. The table was written
+by `make results` (scripts/results_table.py) from that run's values.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Worst at | View | Status |
+|---|---|---|---|---|---|---|---|---|
+| settling_error | settle.error_pct_fs | <= 0.1 % FS | 0.001377 | 0.001001 | 0.003697 | ff_hot rate=2meg rest=600f | schematic | met |
+| opamp_dc_gain | opamp.gain_db | >= 60 dB | 69.12 | 70.08 | 65.05 | ff_hot | schematic | met |
+| phase_margin | loop.pm_deg | >= 55 deg | 76.56 | 79.81 | 71.38 | ff_hot code=0 cx=1640f phase=1 | schematic | met |
+| baseline_error | trim.baseline_error_ff | <= 20 fF | 3.974 | 9.819 | 9.131 | ss_cold rest=315f sample 6 | schematic | met |
+| nonlinearity | transfer.inl_pct_fs | <= 0.5 % FS | 0.005546 | 0.004689 | 0.00811 | ff_hot rest=600f | schematic | met |
+| startup_time | startup.settle_us | <= 2 us | 0 | 0 | 0 | tt | schematic | met |
+| supply_power | power.supply_mw | <= 1.1 mW | 0.7138 |  |  | tt | schematic | met |
+| model_error | model.error_pct_fs | <= 0.25 % FS |  |  |  |  |  | not measured |
+| span_typical | transfer.span_v | >= 0.792 and <= 0.808 V | 0.7988 |  |  | tt rest=600f | schematic | met |
+| span | transfer.span_v | >= 0.66 and <= 0.94 V | 0.7988 | 0.699 | 0.9198 | ff_hot rest=100f | schematic | met |
+| trim_logic_bench | logic.failures | <= 0 |  |  |  |  |  | not measured |
+| trim_logic_reset | logic.unknown_outputs | <= 0 |  |  |  |  |  | not measured |
+| trim_flow_violations | flow.violations | <= 0 |  |  |  |  |  | not measured |
+| trim_flow_setup_slack | flow.setup_slack_ns | >= 0 ns |  |  |  |  |  | not measured |
+| trim_flow_hold_slack | flow.hold_slack_ns | >= 0 ns |  |  |  |  |  | not measured |
+| input_noise | noise.input_ff_rms | <= 0.25 fF rms | 0.8785 | 0.8245 | 0.968 | ff_hot | schematic | missed (stretch) |
+| settling_error_4msps | settle.error_pct_fs | <= 0.1 % FS | 0.02629 | 0.1136 | 0.006741 | ss_cold rate=4meg rest=600f | schematic | missed (stretch) |
+| cf_switch_ron | cfswitch.ron_max_ohm | <= 2000 ohm | 196.5 | 524.5 | 129.1 | ss_cold | schematic | met |
+| startup_injector | startup.injector_pct | <= 1 % | 4.586e-06 | 5.926e-08 | 0.0006457 | ff_hot | schematic | met |
+| trim_rounding | trim.residue_lsb | <= 0.65 LSB | 0.4503 | 0.4504 | 0.5502 | ff_hot rest_lsb=20.55 | schematic | met |
+| stored_code | trim.residue_lsb | <= 0.65 LSB | 0.2425 | 0.05129 | 0.118 | tt stored_rest=600f | schematic | met |
+
+The rows trim_logic_*, trim_flow_* and model_error have no bench yet and stand in signoff/pending, as do
+the two stretch rows that are missed. settling_error is met here on schematics, but the specification asks
+for it on extracted transistors, so it stays open (extracted_rows in signoff/pending) until the core is
+drawn. cf_switch_ron, startup_injector, trim_rounding and stored_code are
+the project's own rows. Noise is an estimate from .noise in each phase, because ngspice has no periodic
+noise analysis.
+
+The same run took 10 min 45 s on 8 cores and 78.8 CPU minutes in all (user time of `bash .ci/run`). By
+bench (`make results`, scripts/cpu_time.py), the trim command gives the CPU time of its simulations and
+a deck gives the span from its deck file to the end of its log, which is close to CPU time because
+every ngspice run has one thread and the run kept no more runs than cores busy:
+
+| Bench | Rows | Runs | Time (s) |
+|---|---|---|---|
+| cfswitch | cf_switch_ron | 3 | 5 |
+| loop | phase_margin | 24 | 137 |
+| noise | input_noise | 3 | 56 |
+| opamp | opamp_dc_gain | 3 | 1 |
+| power | supply_power | 1 | 15 |
+| settle | settling_error, settling_error_4msps | 12 | 284 |
+| startup | startup_time, startup_injector | 3 | 73 |
+| transfer | nonlinearity, span_typical, span | 6 | 259 |
+| trim | baseline_error, trim_rounding, stored_code | 156 | 3883 |
+| all | | 211 | 4714 |
 
 ## Ports
 
