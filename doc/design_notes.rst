@@ -153,9 +153,11 @@ The servo's inductor carried a current into the transient
    and closed only for the operating point that is held in phase 2.
 
 ngspice control expressions
-   In a .control block, ``>`` and ``<`` are taken as output and input
-   redirection, so ``let flag = x > 1.5`` wrote a file named 1.5 and left
-   the flag true. The benches use ``gt`` and ``lt``. The kit's models also
+   In a ``let`` line of a .control block, ``>`` and ``<`` are taken as
+   output and input redirection, so ``let flag = x > 1.5`` wrote a file
+   named 1.5 and left the flag true. In ``if`` and ``while`` conditions they
+   compare as expected (checked in a scratch deck), so only the ``let``
+   lines needed ``gt`` and ``lt``. The kit's models also
    define a user function ``max`` of two arguments, so the benches take the
    largest element of a vector with ``vecmax``.
 
@@ -165,14 +167,15 @@ Open
 Noise above the stretch row
    The noise estimate is 0.64 to 0.97 fF rms against the stretch row's
    0.25 fF, worst at ff_hot with Cx 1640 fF. At tt it is white: integrating
-   from 1 MHz instead of 1 kHz gives the same. Phase 1 gives 0.5 to 0.8 fF,
-   because the op-amp's noise reaches SNS over the whole phase 1 bandwidth
-   (a crossover of 44 to 59 MHz), and phase 2 gives about 0.4 fF. A larger Cc
-   or a narrower phase 1 bandwidth would lower it, at the cost of settling
-   time. Not changed yet.
+   from 1 MHz instead of 1 kHz gives the same. At tt and ff_hot, phase 1
+   gives 0.53 to 0.85 fF and phase 2 0.40 to 0.47 fF. We expect the phase 1
+   part to be the op-amp's noise on SNS over the wide phase 1 bandwidth (a
+   crossover of 44 to 59 MHz), so a larger Cc or a narrower phase 1
+   bandwidth should lower it, at the cost of settling time. The noise has not
+   yet been split by device, and nothing is changed yet.
 
 4 MS/s at ss_cold
    At 4 MS/s the settling error is 0.114% of full scale at ss_cold with a
-   600 fF rest, against 0.1%, and 0.027% at tt. The 125 ns phase 2 leaves
-   too little time after slewing a full-scale step at ss_cold. Not changed
-   yet.
+   600 fF rest, against 0.1%, and 0.027% at tt. The phase 2 waveform at
+   ss_cold has not been read yet, so the share of slewing and of linear
+   settling in the 125 ns is not known. Not changed yet.

@@ -66,7 +66,8 @@ First round
      - medium
      - A servo, open above a fraction of a hertz, holds VOUT at the settled
        value of the same conversion, clamped to 0.35 to 1.29 V.
-     - Bench loop, phase 2, every corner (prints vout_held_v).
+     - Bench loop, phase 2, every corner (prints vout_held_v). The extra run
+       at 0.8 V at ss_cold has not been made.
    * - R7
      - TRIM raised with the first trial leaves the half unit out of the MSB
        decision, so a rest just below the 32-unit carry ends one LSB off.
@@ -85,7 +86,8 @@ First round
      - The CI time estimate was low; the trim row alone is 144 runs.
      - medium
      - Trim bench capped at ten periods; planted faults on short rows only.
-     - CPU time by row of the first whole CI run, in the README.
+     - Time by bench, and the rows each bench serves, of a whole CI run, in
+       the README.
    * - R10
      - The noise budget left out the op-amp noise sampled in phase 1.
      - medium (stretch)

@@ -65,7 +65,7 @@ noise analysis.
 The same run took 10 min 45 s on 8 cores and 78.8 CPU minutes in all (user time of `bash .ci/run`). By
 bench (`make results`, scripts/cpu_time.py), the trim command gives the CPU time of its simulations and
 a deck gives the span from its deck file to the end of its log, which is close to CPU time because
-every ngspice run has one thread and the run kept no more runs than cores busy:
+every ngspice run has one thread and the load average stayed near 8 on the 8 cores:
 
 | Bench | Rows | Runs | Time (s) |
 |---|---|---|---|
