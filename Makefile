@@ -3,9 +3,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl run test unit signoff results vr2-first clean
+.PHONY: all rtl layout extract figures run test unit signoff results vr2-first crossings clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/rtl/ridcav_trim.vvp $(BUILD)/rtl/ridcav_trim_synth.v
 
@@ -18,6 +18,15 @@ $(BUILD)/rtl/ridcav_trim_synth.v: rtl/ridcav_trim.sv
 	mkdir -p $(@D)
 	yosys -q -p "read_slang $<; synth -top ridcav_trim; check -assert; write_verilog -noattr $@"
 
+# the drawn core, from the kit's device generators
+LAYOUT := $(BUILD)/gds/ridcav_bias.gds $(BUILD)/gds/ridcav_opamp.gds $(BUILD)/gds/ridcav_switches.gds
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/ridcav_core.py
+	$(PYTHON_KLAYOUT) layout/ridcav_core.py --out $(BUILD)/gds
+
 # one trim at typical, then the transfer over the Cx range
 VENV := $(BUILD)/venv
 
@@ -25,17 +34,28 @@ $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet matplotlib
 
-run: rtl $(VENV)/bin/python
+run: rtl extract $(VENV)/bin/python
 	$(VENV)/bin/python scripts/run_converter.py --out $(BUILD)/run
+
+# the drawn core's netlists with their capacitance, for make run
+extract: layout
+	signoff extract signoff/ridcav_core.toml
+
+# the README's picture of the drawn core
+figures: layout
+	$(PYTHON_KLAYOUT) scripts/layout_png.py
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p "test_*.py" -v
 
-signoff:
+signoff: layout
+	signoff run signoff/ridcav_core.toml
 	signoff run signoff/ridcav.toml
 
 test: all unit
-	@status=0; signoff run signoff/ridcav.toml || status=$$?; \
+	@status=0; \
+	signoff run signoff/ridcav_core.toml || status=$$?; \
+	signoff run signoff/ridcav.toml || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # README tables from the last signoff run
@@ -47,6 +67,17 @@ results:
 # power-up with VR2 ahead of VDD, a listed case against the power-up rule
 vr2-first:
 	signoff sim signoff/ridcav.toml vr2first --corner tt,ss_cold,ff_hot
+
+# each block's shortest bench at the crossings of the supply, temperature and
+# passive ranges, once and without mismatch; the table goes into the design notes
+CROSSINGS := ss_hot_lowv,ff_hot_lowv,ff_cold_highv,ss_cold_lowrc,ff_hot_highrc
+CROSSING_BENCHES := opamp loop cfswitch startup phases comparator bias_startup hold settle trim
+
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 --corner $(CROSSINGS) \
+		|| echo "crossings: signoff sim ended with a failure, see its log; the table shows what it measured"
+	$(PYTHON) scripts/crossings_table.py --run "make crossings on commit $$(git rev-parse --short HEAD) ($$(date -u +%Y-%m-%d))" \
+		"build/signoff/crossings.sim.$$(echo $(CROSSING_BENCHES) | tr ' ' '+')"
 
 clean:
 	rm -rf $(BUILD)

@@ -1,8 +1,10 @@
 * Ridcav loop gain inside the converter, CLK held in one phase
 
 .param phase=1 cx=1640f code=63
+* vforce > 0 holds VOUT there in phase 2 instead of at the settled value
+.param vforce=0
 .param csensor={cx}
-.param period=500n
+.param period=500n tick={period}
 
 .include fixture.spice
 xdut VDD 0 VR1 VR2 CLK EXC SNS VOUT OA CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM CMP ridcav_core
@@ -13,9 +15,9 @@ vvdd vdd_drv 0 {vdd}
 vvr1 vr1_drv 0 0.35
 vvr2 vr2_drv 0 1.25
 vclk clk_drv 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
-bclkn clkn_drv 0 v={vdd}-v(clk_drv)
 .include code_pins.spice
 vphase phase_flag 0 {phase}
+vforce force_flag 0 {vforce}
 
 * Tian probe at the op-amp output: OA drives, VOUT is the network
 vprobe OA VOUT dc 0 ac 0
@@ -34,7 +36,7 @@ rservo servo_drive servo_mid 1e15
 lservo servo_mid SNS 1e12
 
 .control
-save v(VOUT) v(OA) v(SNS) v(phase_flag) i(vprobe)
+save v(VOUT) v(OA) v(SNS) v(phase_flag) v(force_flag) i(vprobe)
 op
 let in_phase2 = v(phase_flag) gt 1.5
 
@@ -48,6 +50,9 @@ if in_phase2
   end
   if vhold gt 1.29
     let vhold = 1.29
+  end
+  if v(force_flag)[0] gt 0
+    let vhold = v(force_flag)[0]
   end
   echo "vout_settled_v = $&vsettled"
   alter @vclk[pulse] = [ 0 0 0 1n 1n 1u 2u ]

@@ -5,9 +5,11 @@
 
 .param cx=100f code=8
 .param csensor={cx}
-.param period=500n
+.param period=500n tick={period}
 .param unit_cr={sw_cap_mim_ca*pow(2.3+sw_cap_mim_dw*1e6, 2)}
-.param cf_total={10*sw_cap_mim_ca*pow(7.5+sw_cap_mim_dw*1e6, 2)}
+* CF from its ten MIM units alone; the drawn switch block adds about 75 fF of
+* fringe and wiring between SNS and CFR, which this referral leaves out (6% low).
+.param cf_total={10*sw_cap_mim_ca*pow(7.25+sw_cap_mim_dw*1e6, 2)}
 * SNS: sensor, lead pad, CF, the whole CR array, and 150 fF of wiring and op-amp input
 .param csns_total={cx+0.5p+cf_total+63.5*unit_cr+150f}
 
@@ -20,7 +22,6 @@ vvdd vdd_drv 0 {vdd}
 vvr1 vr1_drv 0 0.35
 vvr2 vr2_drv 0 1.25
 vclk clk_drv 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
-bclkn clkn_drv 0 v={vdd}-v(clk_drv)
 .include code_pins.spice
 vcsns csns_flag 0 {csns_total}
 * .noise wants an input source with an AC value; only output noise is used

@@ -23,15 +23,17 @@ lservo servo_drive INN 1e9
 cinject INN test 1
 vtest test 0 dc 0 ac 1
 
+* copy of the tail device xm5 at the tail's voltage, for its saturation voltage
+etail tail_copy 0 xamp.tail 0 1
+xtail_copy tail_copy VBP VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
+
 .control
 save v(OUT) v(VDD) v(xamp.tail)
 
 * output at 0.35 V
 op
 let vsd_tail = v(VDD) - v(xamp.tail)
-* The tail's saturation voltage is a device quantity, which only the
-* schematic netlist names this way.
-let vdsat_tail = abs(@m.xamp.xm5.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_tail = abs(@m.xtail_copy.msky130_fd_pr__pfet_01v8[vdsat])
 let tail_margin_v = vsd_tail - vdsat_tail
 let vout_low_v = v(OUT)
 print tail_margin_v vout_low_v

@@ -1,6 +1,6 @@
 * Ridcav supply power converting at 2 MS/s, mid-scale Cx
 
-.param period=500n
+.param period=500n tick={period}
 .param unit_cr={sw_cap_mim_ca*pow(2.3+sw_cap_mim_dw*1e6, 2)}
 * rest 315 fF trimmed, sensor at half of the 1040 fF full scale above it
 .param code={floor(315f/unit_cr+0.5)}
@@ -15,7 +15,6 @@ vvdd vdd_drv 0 {vdd}
 vvr1 vr1_drv 0 0.35
 vvr2 vr2_drv 0 1.25
 vclk clk_drv 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
-bclkn clkn_drv 0 v={vdd}-v(clk_drv)
 .include code_pins.spice
 
 * two periods to settle, then ten averaged

@@ -16,19 +16,22 @@ vvdd vdd_drv 0 {vdd}
 vvr1 vr1_drv 0 0.35
 vvr2 vr2_drv 0 1.25
 vclk clk_drv 0 pulse({vdd} 0 {tick/2} 1n 1n {tick/2-1n} {tick})
-bclkn clkn_drv 0 v={vdd}-v(clk_drv)
 .include code_pins.spice
 vtick tick_flag 0 {tick}
 
-* Full-scale step: 1040 fF whose drive plate follows the sensor's drive in
-* periods 3 to 5 and rests at VR1 otherwise. It switches in the middle of
-* phase 1, while the reset holds SNS.
+* Full-scale step: 1040 fF whose drive plate is switched to the sensor lead's
+* drive side in periods 3 to 5 and rests at VR1 otherwise, so EXC and the
+* reference pins carry the whole Cx. It switches in the middle of phase 1,
+* while the reset holds SNS.
+.model step_sw sw vt=0.5 vh=0.05 ron=1 roff=1e12
 vstep step_on 0 pwl(0 0 {3.25*tick} 0 {3.25*tick+1n} 1 {6.25*tick} 1 {6.25*tick+1n} 0)
-bstep step_plate 0 v=v(exc_s)*v(step_on)+v(VR1)*(1-v(step_on))
+vstep_off step_off 0 pwl(0 1 {3.25*tick} 1 {3.25*tick+1n} 0 {6.25*tick} 0 {6.25*tick+1n} 1)
+sstep_lead step_plate exc_s step_on 0 step_sw
+sstep_rest step_plate VR1 step_off 0 step_sw
 cstep step_plate sns_s 1040f
 
 .control
-save v(VOUT) v(VR1) v(tick_flag)
+save v(adc_c) v(tick_flag)
 let nsamples = 9
 let fast = vector(nsamples)
 let slow = vector(nsamples)
@@ -42,8 +45,8 @@ tran 0.2n $&tstop 0 $&tmax
 let tk = v(tick_flag)[0]
 let k = 0
 dowhile k lt nsamples
-  let at_time = (k+1)*tk
-  meas tran vsample find v(VOUT) at=$&at_time
+  let at_time = (k+1)*tk+2e-9
+  meas tran vsample find v(adc_c) at=$&at_time
   let fast[k] = vsample
   let k = k+1
 end
@@ -59,8 +62,8 @@ tran 2n $&tstop 0 $&tmax
 let tk = v(tick_flag)[0]
 let k = 0
 dowhile k lt nsamples
-  let at_time = (k+1)*tk
-  meas tran vsample find v(VOUT) at=$&at_time
+  let at_time = (k+1)*tk+2e-9
+  meas tran vsample find v(adc_c) at=$&at_time
   let slow[k] = vsample
   let k = k+1
 end

@@ -1,7 +1,7 @@
 * Ridcav transfer over the full Cx range at the trimmed code
 
 .param rest=600f kstep=0
-.param period=500n
+.param period=500n tick={period}
 .param unit_cr={sw_cap_mim_ca*pow(2.3+sw_cap_mim_dw*1e6, 2)}
 .param code={floor(rest/unit_cr+0.5)}
 .param csensor={rest+kstep*104f}
@@ -15,22 +15,21 @@ vvdd vdd_drv 0 {vdd}
 vvr1 vr1_drv 0 0.35
 vvr2 vr2_drv 0 1.25
 vclk clk_drv 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
-bclkn clkn_drv 0 v={vdd}-v(clk_drv)
 .include code_pins.spice
 vcodeflag code_flag 0 {code}
 
 .control
-save v(VOUT) v(code_flag)
+save v(adc_c) v(code_flag)
 let npoints = 11
 let vout_k = vector(npoints)
 
-* one conversion set for each Cx, sampled at the end of the third period
+* one conversion set for each Cx, sampled by the ADC as the third period ends
 let k = 0
 dowhile k lt npoints
   alterparam kstep = $&k
   reset
   tran 0.2n 1.52u 0 2n
-  meas tran vsample find v(VOUT) at=1.5u
+  meas tran vsample find v(adc_c) at=1.502u
   let vout_k[k] = vsample
   let k = k+1
 end

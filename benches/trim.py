@@ -13,7 +13,8 @@ PERIOD_NS = 500.0
 STEP_FF = 1040.0
 VR1 = 0.35
 VR2 = 1.25
-SAMPLE_BEFORE_NS = 1.0
+SAMPLE_AFTER_NS = 2.0
+RUN_TAIL_NS = 5.0
 NOMINAL_UNIT_FF = 12.0
 
 
@@ -156,8 +157,10 @@ def common_deck(title, header, netlist, root):
 .include {root / 'ip' / 'ridcav.spice'}
 .include {root / 'benches' / 'fixture.spice'}
 
-* The default reltol of 1e-3 left 0.5 fF between the same conversion in two decks.
-.options reltol=1e-4
+* The default reltol of 1e-3 left 0.5 fF between the same conversion in two decks. At
+* 3e-4 with 5 ns steps a trim at tt reads within 0.01 fF of reltol 1e-4 with 1 ns
+* steps, in two thirds of the time.
+.options reltol=3e-4
 
 xdut VDD 0 VR1 VR2 CLK EXC SNS VOUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM CMP ridcav
 
@@ -165,23 +168,29 @@ vdd vdd_drv 0 {{vdd}}
 vr1 vr1_drv 0 {VR1}
 vr2 vr2_drv 0 {VR2}
 vclk clk_drv 0 pulse({{vdd}} 0 {ns(PERIOD_NS / 2)} 1n 1n {ns(PERIOD_NS / 2 - 1)} {ns(PERIOD_NS)})
-vclkn clkn_drv 0 pulse(0 {{vdd}} {ns(PERIOD_NS / 2)} 1n 1n {ns(PERIOD_NS / 2 - 1)} {ns(PERIOD_NS)})
+.param tick={ns(PERIOD_NS)}
 """
 
 
 def step_source(period):
-    """Bench capacitor of 1040 fF on the sensor, whose drive plate follows EXC from the given period on."""
+    """Bench capacitor of 1040 fF on the sensor. Bench switches move its drive plate from VR1
+    to the sensor lead's drive side as the given period starts, while EXC is still at VR1,
+    so that EXC and the reference pins carry the whole Cx from then on."""
     start = period * PERIOD_NS + 0.5
     return f"""
-* sensor step: the drive plate sits at VR1 until the step period starts, where EXC is at VR1 too
-vweight weight 0 pwl(0 0 {ns(start)} 0 {ns(start + 1)} 1)
-bstep step_drive 0 v = v(VR1) + v(weight) * (v(EXC) - v(VR1))
-cstep step_drive sns_s {STEP_FF:g}f
+* sensor step
+.model step_sw sw vt=0.5 vh=0.05 ron=1 roff=1e12
+vstep_on step_on 0 pwl(0 0 {ns(start)} 0 {ns(start + 1)} 1)
+vstep_off step_off 0 pwl(0 1 {ns(start)} 1 {ns(start + 1)} 0)
+sstep_lead step_plate exc_s step_on 0 step_sw
+sstep_rest step_plate VR1 step_off 0 step_sw
+cstep step_plate sns_s {STEP_FF:g}f
 """
 
 
 def sample_time(period):
-    return ns((period + 1) * PERIOD_NS - SAMPLE_BEFORE_NS)
+    """The ADC's sample of a period's conversion, taken after CLK rises."""
+    return ns((period + 1) * PERIOD_NS + SAMPLE_AFTER_NS)
 
 
 def calibration_deck(header, netlist, root, code, c0):
@@ -197,12 +206,12 @@ def calibration_deck(header, netlist, root, code, c0):
     lines.append(step_source(3))
     lines.append(f"""
 .control
-save v(VOUT) v(VR1)
-tran 1n {ns(CALIBRATION_PERIODS * PERIOD_NS)}
-meas tran va find v(VOUT) at={sample_time(1)}
+save v(adc_c) v(VR1)
+tran 5n {ns(CALIBRATION_PERIODS * PERIOD_NS + RUN_TAIL_NS)}
+meas tran va find v(adc_c) at={sample_time(1)}
 meas tran vr1_a find v(VR1) at={sample_time(1)}
-meas tran vb find v(VOUT) at={sample_time(2)}
-meas tran vc find v(VOUT) at={sample_time(3)}
+meas tran vb find v(adc_c) at={sample_time(2)}
+meas tran vc find v(adc_c) at={sample_time(3)}
 .endc
 .end
 """)
@@ -256,11 +265,11 @@ def measured_deck(lines, rest_period, step_period, periods):
         f"meas tran code{bit} find v(code{bit}_drv) at={end}" for bit in range(6))
     lines.append(f"""
 .control
-save v(VOUT) v(VR1) v(trim_drv) v(done_a) {' '.join(f'v(code{bit}_drv)' for bit in range(6))}
-tran 1n {ns(periods * PERIOD_NS)}
-meas tran v1 find v(VOUT) at={sample_time(rest_period)}
+save v(adc_c) v(VR1) v(trim_drv) v(done_a) {' '.join(f'v(code{bit}_drv)' for bit in range(6))}
+tran 5n {ns(periods * PERIOD_NS + RUN_TAIL_NS)}
+meas tran v1 find v(adc_c) at={sample_time(rest_period)}
 meas tran vr1_1 find v(VR1) at={sample_time(rest_period)}
-meas tran v2 find v(VOUT) at={sample_time(step_period)}
+meas tran v2 find v(adc_c) at={sample_time(step_period)}
 meas tran trim find v(trim_drv) at={end}
 meas tran done find v(done_a) at={end}
 {code_measures}
@@ -317,7 +326,8 @@ def main():
         for _ in (1, 2):
             cal = calibrate(header, netlist, root, rest, code, run_dir)
             rest = case_rest(rest_lsb, cal)
-        figures.update(unit_ff=cal["unit_ff"], offset_ff=cal["offset_ff"], rest_ff=rest)
+        figures.update(unit_ff=cal["unit_ff"], offset_ff=cal["offset_ff"], rest_ff=rest,
+                       expected_code=code)
         log = run_ngspice(trim_deck(header, netlist, root, rest), "trim", run_dir)
     elif "stored_rest" in given:
         rest = parse_capacitance(given["stored_rest"])
@@ -339,6 +349,8 @@ def main():
     residue_ff, span = residue(values)
 
     figures.update(code=code, span_v=span, residue_ff=residue_ff)
+    if "expected_code" in figures:
+        figures["code_error"] = abs(code - figures["expected_code"])
     if cal:
         figures["residue_lsb"] = abs(residue_ff) / cal["unit_ff"]
     else:

@@ -1,6 +1,6 @@
 * Ridcav power-up with VR2 applied before VDD, a listed case against the power-up rule
 
-.param period=500n
+.param period=500n tick={period}
 .param csensor=315f
 
 .include fixture.spice
@@ -13,7 +13,6 @@ vvr1 vr1_drv 0 pwl(0 0 10u 0.35)
 vvr2 vr2_drv 0 1.25
 vclock clock_unit 0 pulse(1 0 {period/2} 1n 1n {period/2-1n} {period})
 bclk clk_drv 0 v=v(vdd_drv)*v(clock_unit)
-bclkn clkn_drv 0 v=v(vdd_drv)-v(clk_drv)
 vtrim trim_drv 0 0
 vcode0 code0_drv 0 0
 vcode1 code1_drv 0 0

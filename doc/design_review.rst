@@ -147,3 +147,83 @@ Second round
        extracted core. Both stay open until then.
      - Open item extracted_rows; the core is not drawn yet (open item
        core_layout).
+
+Review of the first cut
+-----------------------
+
+The first converter on transistors was read netlist by netlist and bench by
+bench, and its waveforms of one full-scale conversion were read at tt and
+ss_cold. The findings below came with a scratch simulation each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The settle bench and the trim command drove the 1040 fF step
+       capacitor from a behavioural copy of the sensor's drive plate, so
+       EXC, the sensor lead and the VR2 and VR1 pins never carried the
+       1640 fF of full scale.
+     - medium
+     - Bench switch elements move the step capacitor's drive plate from VR1
+       to the sensor lead's drive side, so the IP's own EXC switches carry
+       the whole Cx.
+     - Rows settling_error (both rests, every corner), settling_error_4msps
+       and the trim rows; figures before and after in the design notes.
+   * - F2
+     - The comparator's offset was 1.65 mV sigma at tt against a 1.2 mV
+       budget, and unknown at ss_cold and ff_hot.
+     - medium
+     - A bench of bias and comparator with VOUT ramped across VR1. The
+       budget is derived again from the baseline row (see the design
+       notes), which leaves 6 mV for every sample.
+     - Rows comparator_offset and comparator_decision, 16 fixed-seed
+       samples at every corner.
+   * - F3
+     - The phase generator was only checked in scratch runs: 2.5 ns of
+       non-overlap and a 0.9 ns PH1E lead at ff 1.98 V -20 C, and the reset
+       switch at 166 ohm at ss 1.62 V 85 C.
+     - medium
+     - The case is harmless. The phases need only to stay apart by more
+       than two switch-gate edges, and phase margin and settling at those
+       crossings are met (design notes, crossings table).
+     - Rows phase_nonoverlap, reset_lead and their _extremes rows (16
+       samples at every corner, also at the supply and temperature ends);
+       make crossings.
+   * - F4
+     - make run printed nothing for about 1.5 minutes.
+     - low
+     - It prints the trim's result and then each conversion as ngspice
+       reaches it.
+     - make run in a clean clone.
+   * - F5
+     - Phase 2 settling at ss_cold is limited by the feedback factor, so
+       every femtofarad on SNS slows it.
+     - low (stretch)
+     - SNS is kept short in the drawn switch block and op-amp, and its
+       extracted capacitance is stated in the README.
+     - Row settling_error_4msps on the extracted core.
+   * - F6
+     - PH2 fell 0.3 to 0.7 ns after CLK's 50% point, so VOUT moved by 25 to
+       39 mV within 0.5 ns and an ADC switch opening a little late would
+       sample an error of 3 to 4% of full scale.
+     - high
+     - An RC delay at the clock input (res_high_po and a MIM with balanced
+       inverters) delays both phase edges by 3.6 to 6.8 ns, so phase 2
+       keeps its length. The fixture's ADC switch opens 1 ns after CLK's
+       50% point, and settle, transfer and trim read the ADC's capacitor.
+     - Rows vout_hold and vout_hold_extremes (at least 2 ns); the hold time
+       in the README.
+   * - F7
+     - The rounding row passed for any half unit from 0 to 1.45 LSB, a
+       full unit in its place included.
+     - medium
+     - The row holds the code itself, at 0.25 LSB on either side of the
+       20.5 LSB rounding boundary, with the carry point kept.
+     - Row trim_rounding (figure trim.code_error); a scratch run with a
+       full unit in place of the half unit fails it (design notes).

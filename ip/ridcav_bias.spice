@@ -24,9 +24,4 @@ xm6 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.
 xm7 mirror start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; injector, low Vt so it pulls the mirror gate far enough at ss 1.62 V
 xm8 start VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, so injection lasts until VBN is near its final value
 xm9 start VBN mirror VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; narrow, so it leaks under 1 nA once off and kicks VBN little
-
-* wiring
-cw_mirror mirror VSS 5f ; core routing
-cw_degeneration degeneration VSS 3f ; short strap to the resistor
-cw_start start VSS 2f ; local net
 .ends ridcav_bias

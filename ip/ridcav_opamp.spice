@@ -21,10 +21,4 @@ xr1 first miller VSS sky130_fd_pr__res_high_po w=1.41 l=5 ; 1.4 kohm puts the ze
 xc1 miller OUT sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 ; three units make Cc = 1.87 pF, for GBW near 45 MHz and 53 V/us at tt
 xc2 miller OUT sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 xc3 miller OUT sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-
-* wiring
-cw_first first VSS 10f ; across the pair to the output stage
-cw_tail tail VSS 10f ; tail strap
-cw_mirror mirror VSS 5f ; mirror gates
-cw_miller miller VSS 5f ; resistor to capacitor
 .ends ridcav_opamp

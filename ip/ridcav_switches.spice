@@ -2,10 +2,21 @@
 
 .subckt ridcav_switches VDD VSS VR1 VR2 CLK EXC SNS VOUT PH1 PH1B PH2 PH2B
 
-* clock input
+* clock input delay, about 4 ns on both edges
+* The phases follow CLK late by this much, so VOUT is held for the ADC after CLK
+* rises and phase 2 keeps its length. A balanced driver and receiver keep the
+* rising and falling delays alike.
 * Logic is 1 um NMOS and 2 um PMOS unless noted, with 4 um PMOS in the NOR stacks.
-xin1n clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin1p clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdl1n clkd_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdl1p clkd_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrd0 clkd_n clkd_r VSS sky130_fd_pr__res_high_po w=0.35 l=40
+xcd0 clkd_r VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdl2n clkd clkd_r VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdl2p clkd clkd_r VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* clock input
+xin1n clkb clkd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin1p clkb clkd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin2n clki clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin2p clki clkb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -87,16 +98,16 @@ xf2p fb2 fb2_r VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 p
 xrst VOUT PH1E SNS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 132 ohm at ss_cold and 0.35 V; wider only adds injection
 
 * CF
-xcf1 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-xcf2 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-xcf3 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-xcf4 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-xcf5 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-xcf6 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-xcf7 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-xcf8 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-xcf9 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-xcf10 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+xcf1 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
+xcf2 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
+xcf3 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
+xcf4 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
+xcf5 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
+xcf6 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
+xcf7 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
+xcf8 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
+xcf9 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
+xcf10 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
 
 * CF right plate
 xcr1 CFR PH1 VR1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 350 ohm at ss_cold, 0.4 ns with CF
@@ -112,9 +123,5 @@ xex1 EXC PH2 VR1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd
 xex2n EXC PH1 VR2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xex2p EXC PH1B VR2 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* wiring, CF bottom plates included
-cw_cfr CFR VSS 40f
-cw_exc EXC VSS 20f
-cw_ph1e PH1E VSS 10f
 
 .ends ridcav_switches

@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
-"""One trim at typical, then conversions across the Cx range at the trimmed code."""
+"""One trim at typical, then conversions across the Cx range at the trimmed code, on the
+extracted core."""
 
 import argparse
 import importlib.util
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ["ridcav_bias", "ridcav_opamp", "ridcav_switches", "ridcav_trim_array", "ridcav_comparator"]
+CORE = ["ridcav_bias", "ridcav_opamp", "ridcav_switches"]
 STEPS = 11
 STEP_FF = 104.0
 
@@ -26,8 +30,18 @@ def typical_header(folder):
 
 
 def block_netlist(folder):
+    """The drawn core as extracted (make extract), the trim array and comparator as schematics."""
+    texts = []
+    for name in BLOCKS:
+        extracted = ROOT / "build" / "extracted" / f"{name}.spice"
+        if name in CORE:
+            if not extracted.exists():
+                raise trim.MeasureError(f"{extracted} is missing: run make extract")
+            texts.append(extracted.read_text())
+        else:
+            texts.append((ROOT / "ip" / f"{name}.spice").read_text())
     path = folder / "cells.spice"
-    path.write_text("\n".join((ROOT / "ip" / f"{name}.spice").read_text() for name in BLOCKS))
+    path.write_text("\n".join(texts))
     return path
 
 
@@ -37,10 +51,10 @@ def sweep_deck(header, netlist, rest, code):
     lines.append(f".param kstep=0\n.param csensor={{{rest:.4f}f+kstep*{STEP_FF:g}f}}")
     lines.append("vtrim trim_drv 0 0")
     lines += [f"vcode{bit} code{bit}_drv 0 {'{vdd}' if (code >> bit) & 1 else '0'}" for bit in range(6)]
-    lines.append(".control\nsave v(VOUT)")
+    lines.append(".control\nsave v(adc_c)")
     for step in range(STEPS):
-        lines.append(f"alterparam kstep={step}\nreset\ntran 1n 1.5u\n"
-                     f"meas tran vout{step} find v(VOUT) at={trim.sample_time(2)}")
+        lines.append(f"alterparam kstep={step}\nreset\ntran 1n 1.505u\n"
+                     f"meas tran vout{step} find v(adc_c) at={trim.sample_time(2)}")
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
@@ -60,7 +74,7 @@ def plot(points, code, rest, path):
     axes.plot([cx for cx, _ in points], [vout for _, vout in points], "o-", markersize=3)
     axes.set_xlabel("Cx (fF)")
     axes.set_ylabel("VOUT (V)")
-    axes.set_title(f"tt, schematic: rest {rest:g} fF, code {code}", fontsize=9)
+    axes.set_title(f"tt, extracted core: rest {rest:g} fF, code {code}", fontsize=9)
     axes.grid(True, linewidth=0.4)
     figure.tight_layout()
     figure.savefig(path)
@@ -78,21 +92,46 @@ def main():
 
     os.chdir(ROOT)
     trim.compile_logic(ROOT, folder)
+    say(f"trim at tt, rest {args.rest:g} fF: eight search periods and two conversions on the transistors...")
     log = trim.run_ngspice(trim.trim_deck(header, netlist, ROOT, args.rest), "trim", folder)
     values = trim.parse_measures(log, ["v1", "vr1_1", "v2", "trim", "done"] + [f"code{bit}" for bit in range(6)])
     trim.check_search(values, 1.8)
     code = trim.read_code(values, 1.8)
     residue_ff, span = trim.residue(values)
-    print(f"trim at tt, rest {args.rest:g} fF: code {code}, residue {residue_ff:+.2f} fF, span {span:.4f} V")
+    say(f"  code {code}, residue {residue_ff:+.2f} fF, span {span:.4f} V")
 
-    log = trim.run_ngspice(sweep_deck(header, netlist, args.rest, code), "sweep", folder)
+    say(f"conversions at code {code}, Cx from {args.rest:g} fF in steps of {STEP_FF:g} fF:")
+    say(f"{'Cx (fF)':>8}  {'VOUT (V)':>9}")
+    log = run_streaming(sweep_deck(header, netlist, args.rest, code), "sweep", folder,
+                        lambda step, vout: say(f"{args.rest + step * STEP_FF:8.1f}  {vout:9.5f}"))
     levels = trim.parse_measures(log, [f"vout{step}" for step in range(STEPS)])
     points = [(args.rest + step * STEP_FF, levels[f"vout{step}"]) for step in range(STEPS)]
-    print(f"{'Cx (fF)':>8}  {'VOUT (V)':>9}")
-    for cx, vout in points:
-        print(f"{cx:8.1f}  {vout:9.5f}")
     plot(points, code, args.rest, folder / "vout_vs_cx.png")
-    print(f"plot: {folder / 'vout_vs_cx.png'}")
+    say(f"plot: {folder / 'vout_vs_cx.png'}")
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def run_streaming(deck_text, name, folder, report):
+    """ngspice on one deck, reporting each conversion's measure as its line appears. stdbuf
+    keeps ngspice's output line-buffered into the pipe."""
+    deck = folder / f"{name}.spice"
+    deck.write_text(deck_text)
+    lines = []
+    with subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            lines.append(line)
+            match = re.match(r"\s*vout(\d+)\s*=\s*(\S+)", line)
+            if match:
+                report(int(match.group(1)), float(match.group(2)))
+    log = "".join(lines)
+    (folder / f"{name}.log").write_text(log)
+    if process.returncode != 0:
+        raise trim.MeasureError(f"ngspice exited with {process.returncode} on {name}, see {name}.log")
+    return log
 
 
 if __name__ == "__main__":

@@ -245,7 +245,22 @@ class WholeScript(unittest.TestCase):
         residue = (0.3490769 - 0.35) / (1.147920 - 0.3490769) * 1040
         self.assertAlmostEqual(figures["residue_lsb"], abs(residue) / figures["unit_ff"], places=4)
         self.assertAlmostEqual(figures["residue_lsb"], 0.1001, places=3)
+        self.assertEqual(figures["expected_code"], 32)
+        self.assertEqual(figures["code_error"], 0)
         self.assertNotIn("baseline_error_ff", figures)
+
+    def test_case_rounded_the_wrong_way(self):
+        # the logged search ends at 32, one code above the 30.75 LSB point's 31
+        result = self.run_bench("trim_search_carry_tt.log", {"SIGNOFF_REST_LSB": "30.75"})
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = self.figures(result.stdout)
+        self.assertEqual(figures["expected_code"], 31)
+        self.assertEqual(figures["code_error"], 1)
+
+    def test_case_below_the_search(self):
+        result = self.run_bench("trim_search_carry_tt.log", {"SIGNOFF_REST_LSB": "33.25"})
+        figures = self.figures(result.stdout)
+        self.assertEqual(figures["code_error"], 1)
 
     def test_failed_measure_fails(self):
         result = self.run_bench("trim_search_failed_measure.log", {"SIGNOFF_REST": "315f"})

@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Picture of the drawn core for the README: the three cells side by side, from build/gds."""
+
+import argparse
+import os
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["ridcav_bias", "ridcav_opamp", "ridcav_switches"]
+LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+GAP_UM = 10.0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "layout_core.png")
+    args = parser.parse_args()
+
+    # one layout with the three cells in a row, bottoms aligned
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ridcav_core_view")
+    x = 0.0
+    for name in CELLS:
+        source = db.Layout()
+        source.read(str(args.gds / f"{name}.gds"))
+        cell = layout.create_cell(name)
+        cell.copy_tree(source.cell(name))
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        top.shapes(layout.layer(235, 4)).insert(db.DText(name, db.DTrans(x, box.height() + 2)))
+        x += box.width() + GAP_UM
+    path = ROOT / "build" / "gds" / "ridcav_core_view.gds"
+    layout.write(str(path))
+
+    view = lay.LayoutView()
+    view.load_layout(str(path), True)
+    view.load_layer_props(str(LAYERS))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(args.out), 1400, 520)
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
