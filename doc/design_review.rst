@@ -67,7 +67,10 @@ First round
      - A servo, open above a fraction of a hertz, holds VOUT at the settled
        value of the same conversion, clamped to 0.35 to 1.29 V.
      - Bench loop, phase 2, every corner (prints vout_held_v). The extra run
-       at 0.8 V at ss_cold has not been made.
+       at ss_cold with VOUT held at 0.8 V (``signoff sim signoff/ridcav.toml
+       loop --corner ss_cold --at phase=2 --at vforce=0.8``, extracted core,
+       commit 1be922e) held VOUT at 0.795 V and gave 93 to 95 deg at both ends
+       of Cx and CR, with the crossover at 9 to 14 MHz.
    * - R7
      - TRIM raised with the first trial leaves the half unit out of the MSB
        decision, so a rest just below the 32-unit carry ends one LSB off.

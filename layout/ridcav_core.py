@@ -554,6 +554,28 @@ def opamp_bus(sheet, strips, nets, net, y, width):
         sheet.cut("via1", x, y)
 
 
+def opamp_rail_bus(sheet, strips, sides, nets, net, y, width):
+    """Metal2 bus from one side of a guard ring to the other at y, with a via1 on the
+    ring's sides and on every strip of net."""
+    ends = [opamp_center(sides[0])[0], opamp_center(sides[-1])[0]]
+    sheet.wire("met2", [(ends[0], y), (ends[1], y)], width)
+    for x in [opamp_center(strip)[0] for strip, name in zip(strips, nets) if name == net] + ends:
+        sheet.cut("via1", x, y)
+
+
+def opamp_array(sheet, inst, rail, net, inset, width):
+    """A finger array with rail on its even strips and net on its odd ones: a bus for
+    net along the bottom of the strips, one for rail along their top tied to the
+    guard ring, and the gate pads joined on metal1."""
+    strips, pads, sides = opamp_terminals(sheet, inst)
+    nets = [rail if k % 2 == 0 else net for k in range(len(strips))]
+    net_y, rail_y = strips[0][1] + inset, strips[0][3] - inset
+    opamp_bus(sheet, strips, nets, net, net_y, width)
+    opamp_rail_bus(sheet, strips, sides, nets, rail, rail_y, width)
+    sheet.box("met1", pads[0][0], pads[0][1], pads[-1][2], pads[0][3])
+    return strips, pads, net_y, rail_y
+
+
 def draw_opamp(layout, scratch):
     sheet = Sheet(layout, "ridcav_opamp")
     dev = generate(layout, DEVICES_OPAMP, scratch)
@@ -626,15 +648,7 @@ def draw_opamp(layout, scratch):
     first_drop_x = opamp_center(pads[4])[0]
 
     # xm6: sources on VSS, drains on OUT
-    strips, pads, sides = opamp_terminals(sheet, xm6)
-    nets = ["VSS" if k % 2 == 0 else "OUT" for k in range(len(strips))]
-    xm6_out_y = strips[0][1] + 1.25
-    xm6_vss_y = strips[0][3] - 1.25
-    opamp_bus(sheet, strips, nets, "OUT", xm6_out_y, 1.5)
-    sheet.wire("met2", [(opamp_center(sides[0])[0], xm6_vss_y), (opamp_center(sides[-1])[0], xm6_vss_y)], 1.5)
-    for x in [opamp_center(s)[0] for s, n in zip(strips, nets) if n == "VSS"] + [opamp_center(sides[0])[0], opamp_center(sides[-1])[0]]:
-        sheet.cut("via1", x, xm6_vss_y)
-    sheet.box("met1", pads[0][0], pads[0][1], pads[-1][2], pads[0][3])
+    strips, pads, xm6_out_y, _ = opamp_array(sheet, xm6, "VSS", "OUT", 1.25, 1.5)
     xm6_gates = [opamp_center(pads[k])[0] for k in (2, 11, 21)]
     xm6_gate_y = opamp_center(pads[0])[1]
     # OUT straight down into the capacitor bottom plate
@@ -739,15 +753,7 @@ def draw_opamp(layout, scratch):
     xm5 = opamp_put(sheet, dev["xm5"], center - dev["xm5"].dbbox().width() / 2, xm5_bottom)
     xm5_box = opamp_outline([xm5])
     opamp_guard_metal(sheet, xm5)
-    strips, pads, sides = opamp_terminals(sheet, xm5)
-    nets = ["VDD" if k % 2 == 0 else "tail" for k in range(len(strips))]
-    xm5_tail_y = strips[0][1] + 0.45
-    xm5_vdd_y = strips[0][3] - 0.45
-    opamp_bus(sheet, strips, nets, "tail", xm5_tail_y, 0.6)
-    sheet.wire("met2", [(opamp_center(sides[0])[0], xm5_vdd_y), (opamp_center(sides[-1])[0], xm5_vdd_y)], 0.6)
-    for x in [opamp_center(s)[0] for s, n in zip(strips, nets) if n == "VDD"] + [opamp_center(sides[0])[0], opamp_center(sides[-1])[0]]:
-        sheet.cut("via1", x, xm5_vdd_y)
-    sheet.box("met1", pads[0][0], pads[0][1], pads[-1][2], pads[0][3])
+    strips, pads, xm5_tail_y, _ = opamp_array(sheet, xm5, "VDD", "tail", 0.45, 0.6)
     xm5_gates = [opamp_center(pads[k])[0] for k in (3, 12, 21)]
     xm5_gate_y = opamp_center(pads[0])[1]
     # tail straps symmetric about the pair's centre line
@@ -761,11 +767,7 @@ def draw_opamp(layout, scratch):
     xm7 = opamp_put(sheet, dev["xm7"], center - dev["xm7"].dbbox().width() / 2, vbp_y + 0.6)
     xm7_box = opamp_outline([xm7])
     opamp_guard_metal(sheet, xm7)
-    strips, pads, sides = opamp_terminals(sheet, xm7)
-    nets = ["VDD" if k % 2 == 0 else "OUT" for k in range(len(strips))]
-    xm7_out_y = strips[0][1] + 0.45
-    xm7_vdd_y = strips[0][3] - 0.45
-    sheet.box("met1", pads[0][0], pads[0][1], pads[-1][2], pads[0][3])
+    strips, pads, xm7_out_y, xm7_vdd_y = opamp_array(sheet, xm7, "VDD", "OUT", 0.45, 0.6)
     xm7_gates = [opamp_center(pads[k])[0] for k in (5, 22, 45, 62)]
     xm7_gate_y = opamp_center(pads[0])[1]
     sheet.wire("met2", [(min(xm7_gates), vbp_y), (width - 0.25, vbp_y)], 0.5)
@@ -776,13 +778,9 @@ def draw_opamp(layout, scratch):
 
     # xm7 drains to the right edge and down to the capacitor plate
     out_x = width - 2.0
-    opamp_bus(sheet, strips, nets, "OUT", xm7_out_y, 0.6)
     sheet.wire("met2", [(opamp_center(strips[-2])[0], xm7_out_y), (out_x + 0.4, xm7_out_y)], 0.6)
     sheet.via(out_x, xm7_out_y, "met2", "met3")
     sheet.wire("met3", [(out_x, xm7_out_y), (out_x, cap_box[3] - 1.0)], OPAMP_STRAP)
-    sheet.wire("met2", [(opamp_center(sides[0])[0], xm7_vdd_y), (opamp_center(sides[-1])[0], xm7_vdd_y)], 0.6)
-    for x in [opamp_center(s)[0] for s, n in zip(strips, nets) if n == "VDD"] + [opamp_center(sides[0])[0], opamp_center(sides[-1])[0]]:
-        sheet.cut("via1", x, xm7_vdd_y)
 
     # VDD rail, xm7 sources straight up into it
     top_rail = xm7_box[3] + 0.6

@@ -16,9 +16,9 @@ END = ".. end of crossings table"
 
 
 def limits():
-    """{row: (min, max)} from the project's configuration and the files it includes."""
+    """{row: (min, max, unit)} from the crossings configuration and the files it includes."""
     rows = {}
-    pending = [ROOT / "signoff" / "ridcav.toml"]
+    pending = [ROOT / "benches" / "crossings.toml"]
     while pending:
         config = tomllib.loads(pending.pop().read_text())
         include = config.get("include", [])

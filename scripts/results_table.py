@@ -9,7 +9,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-VIEWS = {"schematic": "schematic", "configured": "model", "layout": "extracted"}
+# A bench whose every cell is drawn reads "configured"; one with a cell on its schematic
+# (the trim array or the comparator) reads "schematic", while the drawn core in it is
+# still extracted.
+VIEWS = {"schematic": "mixed", "configured": "extracted", "layout": "extracted"}
 
 
 class TableError(Exception):
