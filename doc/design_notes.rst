@@ -294,3 +294,134 @@ Noise above the stretch row
    1640 fF, and the last from the layout's capacitance on SNS and in the
    op-amp. The phase 2 waveform has not been split into slewing and linear
    settling yet.
+
+.. crossings table, written by make crossings (scripts/crossings_table.py)
+
+Values from make crossings on commit c4474e6 (2026-12-23). Each cell is the worst value of the row at that crossing, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_hot_lowv
+     - ff_hot_lowv
+     - ff_cold_highv
+     - ss_cold_lowrc
+     - ff_hot_highrc
+   * - bias_startup_nominal
+     - <= 2 us
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cf_switch_ron
+     - <= 2000 ohm
+     - 343.1
+     - 204.4
+     - 119.2
+     - 535.6
+     - 128.1
+   * - comparator_decision_nominal
+     - <= 50 ns
+     - 1.19
+     - 0.89
+     - 0.53
+     - 1.19
+     - 0.67
+   * - comparator_offset_nominal
+     - <= 6 mV
+     - 0.2487
+     - 0.2472
+     - 0.2429
+     - 0.2492
+     - 0.2422
+   * - opamp_dc_gain
+     - >= 60 dB
+     - 67.35
+     - 62.81
+     - 69.64
+     - 69.63
+     - 66.88
+   * - opamp_tail_margin
+     - >= 0 V
+     - 0.3766
+     - 0.4665
+     - 0.7103
+     - 0.2518
+     - 0.833
+   * - phase_margin
+     - >= 55 deg
+     - 77.06
+     - 68.85
+     - 73.64
+     - 70.89
+     - 79.08
+   * - phase_nonoverlap_nominal
+     - >= 1.5 ns
+     - 6.579
+     - 4.385
+     - 3.333
+     - 4.55
+     - 6.425
+   * - reset_lead_nominal
+     - >= 0.5 ns
+     - 2.598
+     - 1.65
+     - 1.235
+     - 1.884
+     - 2.08
+   * - settling_error
+     - <= 0.1 % FS
+     - 0.001845
+     - 0.001644
+     - 0.0008761
+     - 0.0003285
+     - 0.001845
+   * - settling_error_4msps
+     - <= 0.1 % FS
+     - 0.3481 (missed)
+     - 0.05734
+     - 0.006899
+     - 0.01051
+     - 0.3298 (missed)
+   * - startup_injector
+     - <= 1 %
+     - 8.349e-05
+     - 0.0001678
+     - 3.698e-05
+     - 2.102e-05
+     - 0.009225
+   * - startup_time
+     - <= 2 us
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - stored_code
+     - <= 0.65 LSB
+     - 0.1603
+     - 0.2371
+     - 0.09076
+     - 0.3618
+     - 0.4529
+   * - trim_rounding
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - vout_hold
+     - >= 2 ns
+     - 7.717
+     - 4.735
+     - 4.63
+     - 6.096
+     - 7.204
+
+Missed at a crossing: settling_error_4msps at ss_hot_lowv: 0.3481, settling_error_4msps at ff_hot_highrc: 0.3298.
+
+.. end of crossings table
