@@ -297,7 +297,7 @@ Noise above the stretch row
 
 .. crossings table, written by make crossings (scripts/crossings_table.py)
 
-Values from make crossings on commit c4474e6 (2026-12-23). Each cell is the worst value of the row at that crossing, without mismatch.
+Values from make crossings on commit c00874c (2026-12-23). Each cell is the worst value of the row at that crossing, without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -309,6 +309,13 @@ Values from make crossings on commit c4474e6 (2026-12-23). Each cell is the wors
      - ff_cold_highv
      - ss_cold_lowrc
      - ff_hot_highrc
+   * - baseline_error_nominal
+     - <= 20 fF
+     - 6.613
+     - 2.343
+     - 4.372
+     - 3.571
+     - 6.538
    * - bias_startup_nominal
      - <= 2 us
      - 0
