@@ -275,7 +275,7 @@ Open
 ----
 
 Noise above the stretch row
-   The noise estimate is 0.79 to 0.93 fF rms on the extracted core against
+   The noise estimate is 0.77 to 0.91 fF rms on the extracted core against
    the stretch row's 0.25 fF, worst at ff_hot with Cx 1640 fF. On the first
    cut's schematic, at tt and ff_hot, phase 1 gave 0.53 to 0.85 fF and phase
    2 0.40 to 0.47 fF, and the noise was white (the same integrated from

@@ -14,71 +14,119 @@ search sets once in production, so that the full 0.8 V span is left for the sign
 ## Block diagram
 
     CLK ──► switches ──PH1,PH1B,PH2,PH2B──► trim array ◄── CODE[5:0], TRIM
-            (phases,   │                    │ (CR, half-unit capacitor)
-             CF, reset)│                    ▼
+            (delay,    │                    │ (CR, half-unit capacitor)
+             phases,   │                    ▼
+             CF, reset)│
     VR2, VR1 ─────────►├──── EXC ──► sensor Cx ──► SNS ──┬──► op-amp (−) ──┬──► VOUT ──► ADC
                        │                                 │   (+) ◄── VR1   │
                        └───── CF and reset switch ───────┴─────────────────┘
     bias ──VBP,VBN──► op-amp, comparator            comparator (VOUT against VR1, on CLK, EN = TRIM) ──► CMP
                                                     trim logic (CMP in; CODE, TRIM, DONE out)
 
+The core (bias, op-amp and switch network) is drawn; the trim array, the comparator and the trim logic
+stay schematic or RTL.
+
 ## Results
 
-Every figure below comes from one run of `make test` (that is, `signoff run signoff/ridcav.toml`)
-on commit 7ccb6d4 in a fresh clone on 2026-12-23, which ended in SIGNOFF OPEN. Every figure is from the
-schematic view (hand-written SPICE with junction areas and estimated wire loads): no block is drawn yet,
-and the model does not exist yet. Each corner column holds the worst value of the row at that corner,
-over its conditions and, for baseline_error, over 16 fixed-seed mismatch samples. The table was written
-by `make results` (scripts/results_table.py) from that run's values.
+Every figure below comes from one run of `make test` in a fresh clone of commit fdc45e0 on
+2026-12-23 (`bash .ci/run`, which runs `signoff run` on signoff/ridcav_core.toml and then on
+signoff/ridcav.toml). ridcav_core ended in SIGNOFF PASS. ridcav ended in SIGNOFF FAIL: every row was met or is
+on signoff/pending, and the one failing item was the planted start-up fault, which had no build step to
+remake the layout that its patch changes (the next commit adds it). The drawn core is simulated from its extracted
+netlists (capacitance only) in every row. View "extracted" means that every block of the bench is
+drawn; "mixed" means that the bench also holds the trim array or the comparator, which are simulated
+from their schematics with junction areas, as are the estimated wires between blocks. Each corner
+column holds the worst value of the row at that corner over its conditions and, where the row has
+them, its 16 fixed-seed mismatch samples. The tables were written by `make results`
+(scripts/results_table.py) from that run's values.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Worst at | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| settling_error | settle.error_pct_fs | <= 0.1 % FS | 0.001377 | 0.001001 | 0.003697 | ff_hot rate=2meg rest=600f | schematic | met |
-| opamp_dc_gain | opamp.gain_db | >= 60 dB | 69.12 | 70.08 | 65.05 | ff_hot | schematic | met |
-| phase_margin | loop.pm_deg | >= 55 deg | 76.56 | 79.81 | 71.38 | ff_hot code=0 cx=1640f phase=1 | schematic | met |
-| baseline_error | trim.baseline_error_ff | <= 20 fF | 3.974 | 9.819 | 9.131 | ss_cold rest=315f sample 6 | schematic | met |
-| nonlinearity | transfer.inl_pct_fs | <= 0.5 % FS | 0.005546 | 0.004689 | 0.00811 | ff_hot rest=600f | schematic | met |
-| startup_time | startup.settle_us | <= 2 us | 0 | 0 | 0 | tt | schematic | met |
-| supply_power | power.supply_mw | <= 1.1 mW | 0.7138 |  |  | tt | schematic | met |
+| settling_error | settle.error_pct_fs | <= 0.1 % FS | 0.0007503 | 0.0002837 | 0.002027 | ff_hot rate=2meg rest=100f | mixed | met |
+| opamp_dc_gain | opamp.gain_db | >= 60 dB | 69.12 | 70.1 | 64.93 | ff_hot | extracted | met |
+| phase_margin | loop.pm_deg | >= 55 deg | 75.52 | 78.45 | 70.63 | ff_hot code=0 cx=1640f phase=1 | mixed | met |
+| baseline_error | trim.baseline_error_ff | <= 20 fF | 2.978 | 8.895 | 7.301 | ss_cold rest=315f sample 12 | mixed | met |
+| nonlinearity | transfer.inl_pct_fs | <= 0.5 % FS | 0.006439 | 0.005264 | 0.009816 | ff_hot rest=100f | mixed | met |
+| startup_time | startup.settle_us | <= 2 us | 0 | 0 | 0 | tt | mixed | met |
+| supply_power | power.supply_mw | <= 1.1 mW | 0.7187 |  |  | tt | mixed | met |
 | model_error | model.error_pct_fs | <= 0.25 % FS |  |  |  |  |  | not measured |
-| span_typical | transfer.span_v | >= 0.792 and <= 0.808 V | 0.7988 |  |  | tt rest=600f | schematic | met |
-| span | transfer.span_v | >= 0.66 and <= 0.94 V | 0.7988 | 0.699 | 0.9198 | ff_hot rest=100f | schematic | met |
+| span_typical | transfer.span_v | >= 0.792 and <= 0.808 V | 0.7997 |  |  | tt rest=600f | mixed | met |
+| span | transfer.span_v | >= 0.66 and <= 0.94 V | 0.7997 | 0.7048 | 0.9128 | ff_hot rest=100f | mixed | met |
 | trim_logic_bench | logic.failures | <= 0 |  |  |  |  |  | not measured |
 | trim_logic_reset | logic.unknown_outputs | <= 0 |  |  |  |  |  | not measured |
 | trim_flow_violations | flow.violations | <= 0 |  |  |  |  |  | not measured |
 | trim_flow_setup_slack | flow.setup_slack_ns | >= 0 ns |  |  |  |  |  | not measured |
 | trim_flow_hold_slack | flow.hold_slack_ns | >= 0 ns |  |  |  |  |  | not measured |
-| input_noise | noise.input_ff_rms | <= 0.25 fF rms | 0.8785 | 0.8245 | 0.968 | ff_hot | schematic | missed (stretch) |
-| settling_error_4msps | settle.error_pct_fs | <= 0.1 % FS | 0.02629 | 0.1136 | 0.006741 | ss_cold rate=4meg rest=600f | schematic | missed (stretch) |
-| cf_switch_ron | cfswitch.ron_max_ohm | <= 2000 ohm | 196.5 | 524.5 | 129.1 | ss_cold | schematic | met |
-| startup_injector | startup.injector_pct | <= 1 % | 4.586e-06 | 5.926e-08 | 0.0006457 | ff_hot | schematic | met |
-| trim_rounding | trim.residue_lsb | <= 0.65 LSB | 0.4503 | 0.4504 | 0.5502 | ff_hot rest_lsb=20.55 | schematic | met |
-| stored_code | trim.residue_lsb | <= 0.65 LSB | 0.2425 | 0.05129 | 0.118 | tt stored_rest=600f | schematic | met |
+| input_noise | noise.input_ff_rms | <= 0.25 fF rms | 0.8206 | 0.7668 | 0.9069 | ff_hot | mixed | missed (stretch) |
+| settling_error_4msps | settle.error_pct_fs | <= 0.1 % FS | 0.0634 | 0.3212 | 0.01556 | ss_cold rate=4meg rest=600f | mixed | missed (stretch) |
+| cf_switch_ron | cfswitch.ron_max_ohm | <= 2000 ohm | 196.2 | 535.9 | 128.1 | ss_cold | extracted | met |
+| startup_injector | startup.injector_pct | <= 1 % | 3.273e-05 | 3.31e-05 | 0.0006455 | ff_hot | mixed | met |
+| trim_rounding | trim.code_error | <= 0 | 0 | 0 | 0 | tt rest_lsb=31.9 | mixed | met |
+| stored_code | trim.residue_lsb | <= 0.65 LSB | 0.1211 | 0.1269 | 0.1205 | ss_cold stored_rest=600f | mixed | met |
+| vout_hold | hold.hold_ns | >= 2 ns | 5.999 | 8.998 | 4.599 | ff_hot | mixed | met |
+| vout_hold_extremes | hold.hold_ns | >= 2 ns | 5.795 | 7.163 | 4.599 | ff_hot temp=85 vdd=1.98 | mixed | met |
+| phase_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.514 | 6.025 | 4.139 | ff_hot sample 8 | mixed | met |
+| phase_nonoverlap_extremes | phases.nonoverlap_ns | >= 1.5 ns | 4.103 | 5.008 | 3.333 | ff_hot temp=-20 vdd=1.98 | mixed | met |
+| reset_lead | phases.lead_ns | >= 0.5 ns | 1.74 | 2.399 | 1.426 | ff_hot sample 2 | mixed | met |
+| reset_lead_extremes | phases.lead_ns | >= 0.5 ns | 1.556 | 1.917 | 1.235 | ff_hot temp=-20 vdd=1.98 | mixed | met |
+| comparator_offset | comparator.offset_mv | <= 6 mV | 1.753 | 1.751 | 3.241 | ff_hot sample 4 | mixed | met |
+| comparator_decision | comparator.decision_ns | <= 50 ns | 0.86 | 1.247 | 0.7 | ss_cold sample 2 | mixed | met |
+| bias_startup | bias_startup.settle_us | <= 2 us | 0 | 0 | 0 | tt sample 1 | extracted | met |
 
 The rows trim_logic_*, trim_flow_* and model_error have no bench yet and stand in signoff/pending, as do
-the two stretch rows that are missed. settling_error is met here on schematics, but the specification asks
-for it on extracted transistors, so it stays open (extracted_rows in signoff/pending) until the core is
-drawn. cf_switch_ron, startup_injector, trim_rounding and stored_code are
-the project's own rows. Noise is an estimate from .noise in each phase, because ngspice has no periodic
-noise analysis.
+the two stretch rows that are missed. Rows from cf_switch_ron down are the project's own. Noise is an
+estimate from .noise in each phase, because ngspice has no periodic noise analysis.
 
-The same run took 10 min 45 s on 8 cores and 78.8 CPU minutes in all (user time of `bash .ci/run`). By
-bench (`make results`, scripts/cpu_time.py), the trim command gives the CPU time of its simulations and
-a deck gives the span from its deck file to the end of its log, which is close to CPU time because
-every ngspice run has one thread and the load average stayed near 8 on the 8 cores:
+The drawn core has its own configuration, signoff/ridcav_core.toml, with one row on each block alone.
+The same run gave DRC with no error (KLayout's deck and Magic's rules), an LVS match for all three cells
+and these rows:
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Worst at | View | Status |
+|---|---|---|---|---|---|---|---|---|
+| core_opamp_gain | opamp.gain_db | >= 60 dB | 69.12 | 70.1 | 64.93 | ff_hot | extracted | met |
+| core_bias_startup | bias_startup.settle_us | <= 2 us | 0 | 0 | 0 | tt | extracted | met |
+| core_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.639 | 6.247 | 4.224 | ff_hot | extracted | met |
+
+## Drawn core
+
+![The drawn core: ridcav_bias, ridcav_opamp and ridcav_switches](doc/layout_core.png)
+
+| Cell | Size (um) | Area (um2) | Matching |
+|---|---|---|---|
+| ridcav_bias | 26.8 x 20.7 | 554 | 1:4 NMOS pair interdigitated with dummies, PMOS mirror A B B A with dummies |
+| ridcav_opamp | 64.0 x 63.5 | 4063 | input pair in common centroid over two rows (ABBA / BAAB) with end dummies, NMOS mirror ABBAABBA with dummies, Cc as one 3 x 1 array |
+| ridcav_switches | 167.1 x 58.4 | 9750 | CF as a 5 x 2 array inside a ring of 18 dummy units, the two non-overlap RC delays drawn alike |
+
+The picture is made by `make figures` (scripts/layout_png.py). The layout is one klayout.db script,
+layout/ridcav_core.py, which places the kit's Magic device generators' output and draws every wire. On
+SNS the extraction adds 9.4 fF to VSS, 1.9 fF to VOUT and 0.4 fF to PH1E in the switch block, and 44 fF
+in the op-amp (mostly the input pair's own gate-to-source and drain overlap). Another 72 fF lies
+between SNS and CF's other plate, which adds to CF itself, and the CF units are sized for it (see the
+design notes).
+
+## CI time
+
+The run took 17 min 11 s on 8 cores and 132 CPU minutes in all (user time of `bash .ci/run`). By bench
+(`make results`, scripts/cpu_time.py), the trim command gives the CPU time of its simulations and a deck
+gives the span from its deck file to the end of its log, which is close to CPU time because every
+ngspice run has one thread and no more runs than cores were started:
 
 | Bench | Rows | Runs | Time (s) |
 |---|---|---|---|
-| cfswitch | cf_switch_ron | 3 | 5 |
-| loop | phase_margin | 24 | 137 |
-| noise | input_noise | 3 | 56 |
-| opamp | opamp_dc_gain | 3 | 1 |
-| power | supply_power | 1 | 15 |
-| settle | settling_error, settling_error_4msps | 12 | 284 |
-| startup | startup_time, startup_injector | 3 | 73 |
-| transfer | nonlinearity, span_typical, span | 6 | 259 |
-| trim | baseline_error, trim_rounding, stored_code | 156 | 3883 |
-| all | | 211 | 4714 |
+| bias_startup | bias_startup | 48 | 21 |
+| cfswitch | cf_switch_ron | 3 | 9 |
+| comparator | comparator_offset, comparator_decision | 48 | 264 |
+| hold | vout_hold, vout_hold_extremes | 15 | 410 |
+| loop | phase_margin | 24 | 256 |
+| noise | input_noise | 3 | 103 |
+| opamp | opamp_dc_gain | 3 | 3 |
+| phases | phase_nonoverlap, phase_nonoverlap_extremes, reset_lead, reset_lead_extremes | 60 | 260 |
+| power | supply_power | 1 | 34 |
+| settle | settling_error, settling_error_4msps | 12 | 601 |
+| startup | startup_time, startup_injector | 3 | 184 |
+| transfer | nonlinearity, span_typical, span | 6 | 572 |
+| trim | baseline_error, trim_rounding, stored_code | 156 | 5223 |
+| all | | 382 | 7939 |
 
 ## Ports
 
@@ -90,7 +138,7 @@ every ngspice run has one thread and the load average stayed near 8 on the 8 cor
 | CLK | input | 2 MS/s; high is phase 1 (reset and offset storage), low is phase 2 (conversion) |
 | EXC | output | sensor drive plate, VR2 in phase 1 and VR1 in phase 2 |
 | SNS | inout | sensor sense plate, the op-amp's inverting input |
-| VOUT | output | valid at CLK rising, 0.34 to 1.29 V |
+| VOUT | output | valid at CLK rising and held for at least 2 ns after it, 0.34 to 1.29 V |
 | CODE0 to CODE5 | input | trim code from the trim logic (search result, or the stored code after reset) |
 | TRIM | input | high during the search; adds half a unit to Cx so that the search rounds |
 | CMP | output | comparator decision, 1 when VOUT is above VR1, held for the period |
@@ -100,15 +148,25 @@ trim and done. Its code output is the search register while TRIM or DONE is high
 otherwise, so that a part that is power-cycled in the field converts with the code that the tester
 stored.
 
+## Timing
+
+The phases follow CLK through a delay of 3.6 to 6.8 ns over the corners, on both edges alike, so phase 2
+keeps its length (244 to 247 ns at 2 MS/s). VOUT is therefore held after CLK rises: it stays within 0.1%
+of the span for at least 4.6 ns after CLK's 50% point in the run above (rows vout_hold, against 2 ns).
+The ADC's sampling switch should open within 2 ns of CLK's 50% point; the benches open it 1 ns after.
+The comparator decides on CLK rising itself, while VOUT is held. CODE may change at CLK falling, because
+the code acts only in phase 2, which starts after the delay.
+
 ## Design
 
 | Quantity | Value |
 |---|---|
-| CF | 10 MIM units of 7.5 x 7.5 um, 1170 fF at tt (1338 fF high, 1016 fF low) |
+| CF | 10 MIM units of 7.25 x 7.25 um, with the extracted fringe and wiring about 1170 fF at tt |
 | CR unit | 2.30 x 2.30 um MIM, 12.0 fF at tt (14.4 fF high, 9.9 fF low) |
 | Half unit (TRIM) | 1.58 x 1.58 um MIM, 6.0 fF at tt |
 | Op-amp | two-stage Miller, pfet_01v8_lvt input pair of 120/1.5 um, 100 uA tail, 270 uA second stage, Cc 1.87 pF with a 1.4 kohm nulling resistor |
 | Bias | constant-gm beta multiplier (K = 4) on res_high_po, about 8 uA a branch, with start-up |
+| Clock delay | res_high_po 0.35 x 40 um and an 8 x 8 um MIM between balanced inverters |
 | Reset switch | nfet_01v8 10/0.15 um on the early phase PH1E |
 | CF to VOUT switch | transmission gate of nfet_01v8_lvt 20/0.15 um and pfet_01v8_lvt 40/0.35 um |
 | Comparator | pfet_01v8_lvt preamplifier of 160/1.5 um (gain 6.5 to 8), StrongARM latch on CLK rising, SR latch |
@@ -128,30 +186,34 @@ of the MSB trial, so the half-unit capacitor is charged in the phase 1 before it
 applied at CLK falling, the comparator decides at CLK rising, and the logic reads CMP at the next CLK
 falling. After the last bit, TRIM falls and DONE rises, and the tester reads CODE and stores it for
 code_static. VR1 and VR2 must never exceed VDD by more than 0.3 V, so they are applied with or after
-VDD (with VR2 first the VR2 pin draws 2.8 mA at tt, see `make vr2-first`).
+VDD (with VR2 first the VR2 pin drew 2.8 mA at tt on the first cut's schematic, see `make vr2-first`).
 
 ## Using the project
 
-    make           # builds the trim logic from source (Icarus image and a generic Yosys synthesis)
-    make run       # one trim at tt, then conversions across the Cx range; prints the code and VOUT, writes build/run/vout_vs_cx.png
-    make test      # unit tests, then `signoff run signoff/ridcav.toml` whole, then prints signoff/pending
-    make results   # the two tables below from the last signoff run
+    make             # builds the trim logic (Icarus image and a generic Yosys synthesis) and the core's GDS
+    make run         # one trim at tt on the extracted core, then conversions across the Cx range; writes build/run/vout_vs_cx.png
+    make test        # unit tests, then `signoff run` on signoff/ridcav_core.toml and signoff/ridcav.toml, then prints signoff/pending
+    make results     # the README's tables from the last signoff runs
+    make crossings   # each block's shortest bench once at the crossings; writes its table into doc/design_notes.rst
+    make figures     # the picture of the drawn core
 
-`make run` prints the trimmed code for a 315 fF rest and VOUT for Cx from the rest to the rest plus
-1040 fF in steps of 104 fF.
+`make run` prints the trimmed code for a 315 fF rest, then VOUT for Cx from the rest to the rest plus
+1040 fF in steps of 104 fF, each as it is simulated.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with
-ngspice (with its Icarus co-simulation library), Icarus Verilog, Yosys and the SKY130 kit under
-PDK_ROOT. `make run` also installs matplotlib into build/venv for its plot. The last line of a signoff
-run decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-list of open items, signoff/pending, which `make test` prints.
+ngspice (with its Icarus co-simulation library), Icarus Verilog, Yosys, Magic, netgen, KLayout with its
+Python module ($PYTHON_EXE; CI installs the klayout package from PyPI where that module is missing) and
+the SKY130 kit under PDK_ROOT. `make run` also installs matplotlib into build/venv for its plot. The
+last line of a signoff run decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the list of open items, signoff/pending, which `make test` prints.
 
 | Folder | Contents |
 |---|---|
 | ip | the five blocks and the top level, hand-written SPICE |
+| layout | the core's layout script (klayout.db) |
 | rtl | the trim logic, SystemVerilog |
-| benches | the benches (ngspice decks, and the trim search as a Python command around ngspice and Icarus) |
-| signoff | the sign-off configuration, the locked limits and the open items |
-| tests | unit tests of the project's own measurement code, their inputs in tests/cases, planted faults in tests/faults |
-| doc | design review and design notes |
-| scripts | `make run` and the generator of the results table |
+| benches | the benches (ngspice decks, the trim search as a Python command around ngspice and Icarus) and the crossing corners |
+| signoff | the sign-off configurations, the locked limits and the open items |
+| tests | unit tests of the project's own measurement and report code, their inputs in tests/cases, planted faults in tests/faults |
+| doc | design review, design notes and the layout picture |
+| scripts | `make run`, the results and crossings tables and the layout picture |
