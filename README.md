@@ -32,7 +32,9 @@ Every figure below comes from one run of `make test` in a fresh clone of commit 
 2026-12-23 (`bash .ci/run`, which runs `signoff run` on signoff/ridcav_core.toml and then on
 signoff/ridcav.toml). ridcav_core ended in SIGNOFF PASS. ridcav ended in SIGNOFF FAIL: every row was met or is
 on signoff/pending, and the one failing item was the planted start-up fault, which had no build step to
-remake the layout that its patch changes (the next commit adds it). The drawn core is simulated from its extracted
+remake the layout that its patch changes. Commit 49e8679 adds it, and `bash .ci/run` on that commit in a
+fresh clone ended in SIGNOFF PASS for ridcav_core and SIGNOFF OPEN for ridcav (the fault caught, every
+failure on signoff/pending) in 19 min. The drawn core is simulated from its extracted
 netlists (capacitance only) in every row. View "extracted" means that every block of the bench is
 drawn; "mixed" means that the bench also holds the trim array or the comparator, which are simulated
 from their schematics with junction areas, as are the estimated wires between blocks. Each corner
