@@ -3,15 +3,20 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl layout extract figures run test unit signoff results vr2-first crossings clean
+.PHONY: all rtl layout extract figures run test unit signoff results vr2-first crossings flow records clean
 
 all: rtl layout
 
-rtl: $(BUILD)/rtl/ridcav_trim.vvp $(BUILD)/rtl/ridcav_trim_synth.v
+rtl: $(BUILD)/rtl/ridcav_trim.vvp $(BUILD)/rtl/ridcav_trim_synth.v $(BUILD)/rtl/model_tb.vvp
 
 $(BUILD)/rtl/ridcav_trim.vvp: rtl/ridcav_trim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# the real-number model with the logic, as the model bench compiles them
+$(BUILD)/rtl/model_tb.vvp: rtl/ridcav_model.sv rtl/ridcav_trim.sv benches/model_tb.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 # generic synthesis, to keep the logic synthesisable
 $(BUILD)/rtl/ridcav_trim_synth.v: rtl/ridcav_trim.sv
@@ -80,6 +85,17 @@ crossings: all
 		|| echo "crossings: signoff sim ended with a failure, see its log; the table shows what it measured"
 	$(PYTHON) scripts/crossings_table.py --run "make crossings on commit $$(git rev-parse --short HEAD) ($$(date -u +%Y-%m-%d))" \
 		"build/signoff/crossings.sim.$$(echo $(CROSSING_BENCHES) | tr ' ' '+')"
+
+# the trim logic through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) benches/flow.py --out $(BUILD)/flow
+
+# records too long for the transistors, on the model with each corner's parameters
+# from the model bench; the table goes to doc/model_records.rst
+records: rtl
+	signoff sim signoff/ridcav.toml model --corner tt,ss_cold,ff_hot
+	$(PYTHON) scripts/model_records.py --work $(BUILD)/records \
+		--run "make records on commit $$(git rev-parse --short HEAD) ($$(date -u +%Y-%m-%d))"
 
 clean:
 	rm -rf $(BUILD)

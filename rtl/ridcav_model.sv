@@ -1,0 +1,110 @@
+`timescale 1ns/1ps
+
+// Real-number model of the Ridcav converter, for system simulation and for records too
+// long for the transistors. Phase 2 ends with VOUT = VR1 + (Cx + offset + half - CR) / CF
+// x (VR2 - VR1), reduced by the finite loop gain and by the settling left at CLK rising,
+// where the comparator decides against VR1 when TRIM is high. The sensor between EXC and
+// SNS is the real input cx_ff; analog pins are volts, capacitors femtofarads.
+module ridcav_model #(
+    parameter real CF_FF          = 1170.0,  // feedback capacitor
+    parameter real UNIT_FF        = 12.0,    // CR unit
+    parameter real HALF_FF        = 6.0,     // half unit, charged while TRIM is high
+    parameter real OFFSET_FF      = 10.0,    // fixed offset referred to Cx (switch injection)
+    parameter real SNS_FF         = 900.0,   // SNS to ground besides Cx and the array
+    parameter real GAIN_LOW_DB    = 65.0,    // op-amp DC gain, VOUT at 0.35 V
+    parameter real GAIN_HIGH_DB   = 65.0,    // op-amp DC gain, VOUT at 1.29 V
+    parameter real GBW_MHZ        = 45.0,    // op-amp unity-gain frequency, phase 2 load
+    parameter real PHASE_DELAY_NS = 5.0,     // CLK edge to the switches
+    parameter real CMP_OFFSET_MV  = 0.0,     // comparator trip above VR1
+    parameter real CMP_DELAY_NS   = 1.5,     // CLK rising to CMP
+    parameter real HOLD_NS        = 2.0      // VOUT kept after CLK rising
+) (
+    input  real        vdd,
+    input  real        vss,
+    input  real        vr1,
+    input  real        vr2,
+    input  logic       clk,
+    input  real        cx_ff,
+    output real        vout,
+    input  logic [5:0] code,
+    input  logic       trim,
+    output logic       cmp
+);
+
+    localparam real PI = 3.141592653589793;
+    localparam real ARRAY_FF = 63.0 * UNIT_FF + HALF_FF;
+    localparam real STEP_NS = 1.0;
+
+    real    phase2_start;
+    real    target;
+    real    settled;
+    logic   half_charged;
+
+    // DC gain between the two measured output levels, linear in dB
+    function automatic real loop_gain(input real level);
+        real fraction;
+        fraction = (level - 0.35) / (1.29 - 0.35);
+        if (fraction < 0.0) fraction = 0.0;
+        if (fraction > 1.0) fraction = 1.0;
+        return 10.0 ** ((GAIN_LOW_DB + fraction * (GAIN_HIGH_DB - GAIN_LOW_DB)) / 20.0);
+    endfunction
+
+    function automatic real feedback_factor(input real cx);
+        return CF_FF / (CF_FF + cx + ARRAY_FF + SNS_FF);
+    endfunction
+
+    // settled phase 2 output of one conversion
+    function automatic real conversion_level(input real cx, input int unsigned bits, input logic half);
+        real charge_ff;
+        real ideal;
+        real beta;
+        charge_ff = cx + OFFSET_FF + (half ? HALF_FF : 0.0) - bits * UNIT_FF;
+        ideal = charge_ff / CF_FF * (vr2 - vr1);
+        beta = feedback_factor(cx);
+        return vr1 + ideal / (1.0 + 1.0 / (loop_gain(vr1 + ideal) * beta));
+    endfunction
+
+    function automatic real time_constant_ns(input real cx);
+        return 1.0e3 / (2.0 * PI * GBW_MHZ * feedback_factor(cx));
+    endfunction
+
+    function automatic real clamp(input real level);
+        if (level < vss) return vss;
+        if (level > vdd) return vdd;
+        return level;
+    endfunction
+
+    initial begin
+        vout = 0.0;
+        cmp = 1'b0;
+        half_charged = 1'b0;
+        phase2_start = 0.0;
+        target = 0.0;
+    end
+
+    // end of phase 2: VOUT held for the ADC, the comparator decides
+    always @(posedge clk) begin
+        settled = clamp(target - (target - vr1) * $exp(-($realtime - phase2_start) / time_constant_ns(cx_ff)));
+        vout = settled;
+        cmp <= #(CMP_DELAY_NS) trim && (settled - vr1) * 1.0e3 > CMP_OFFSET_MV;
+        #(HOLD_NS) if (clk) vout = vr1;
+    end
+
+    // the comparator's latch is cleared while TRIM is low
+    always @(negedge trim) cmp = 1'b0;
+
+    // the half unit's charge is set by TRIM through phase 1
+    always @(negedge clk) half_charged = trim;
+
+    // phase 2: the code and the half unit step SNS, and VOUT settles towards its target
+    always @(negedge clk) begin
+        phase2_start = $realtime + PHASE_DELAY_NS;
+        #(PHASE_DELAY_NS);
+        while (!clk) begin
+            target = conversion_level(cx_ff, code, half_charged);
+            vout = clamp(target - (target - vr1) * $exp(-($realtime - phase2_start) / time_constant_ns(cx_ff)));
+            #(STEP_NS);
+        end
+    end
+
+endmodule
