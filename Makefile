@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl layout extract figures run test unit signoff results vr2-first crossings flow records clean
+.PHONY: all rtl layout extract figures run test unit signoff results vr2-first crossings flow records curves clean
 
 all: rtl layout
 
@@ -45,6 +45,10 @@ run: rtl extract $(VENV)/bin/python
 # the drawn core's netlists with their capacitance, for make run
 extract: layout
 	signoff extract signoff/ridcav_core.toml
+
+# the datasheet's curves, from signoff sim runs on the extracted core
+curves: layout $(VENV)/bin/python
+	$(VENV)/bin/python scripts/datasheet_curves.py
 
 # the README's picture of the drawn core
 figures: layout

@@ -87,4 +87,9 @@ echo "pm_deg = $&pm"
 echo "crossover_mhz = $&fc_mhz"
 echo "loop_gain_1khz_db = $&dc_loop_db"
 
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt gain_db phase_deg
+
 .endc

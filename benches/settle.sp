@@ -31,7 +31,7 @@ sstep_rest step_plate VR1 step_off 0 step_sw
 cstep step_plate sns_s 1040f
 
 .control
-save v(adc_c) v(tick_flag)
+save v(adc_c) v(tick_flag) v(VOUT) v(CLK)
 let nsamples = 9
 let fast = vector(nsamples)
 let slow = vector(nsamples)
@@ -50,6 +50,26 @@ dowhile k lt nsamples
   let fast[k] = vsample
   let k = k+1
 end
+
+* curves for the datasheet: periods 3 and 6 up to just past their samples, 500 points a period
+set fast_plot = $curplot
+set wr_singlescale
+set wr_vecnames
+setplot new
+let time_up = {$fast_plot}.tk*(3+vector(551)/500)
+setscale time_up
+let vout = interpolate({$fast_plot}.v(VOUT))
+let clk = interpolate({$fast_plot}.v(CLK))
+let adc = interpolate({$fast_plot}.v(adc_c))
+wrdata settle_up.txt vout clk adc
+setplot new
+let time_down = {$fast_plot}.tk*(6+vector(551)/500)
+setscale time_down
+let vout = interpolate({$fast_plot}.v(VOUT))
+let clk = interpolate({$fast_plot}.v(CLK))
+let adc = interpolate({$fast_plot}.v(adc_c))
+wrdata settle_down.txt vout clk adc
+setplot $fast_plot
 
 * the same sequence, ten times slower
 alterparam tscale=10
@@ -82,5 +102,13 @@ echo "error_up_pct_fs = $&up_pct"
 echo "error_down_pct_fs = $&down_pct"
 echo "error_pct_fs = $&error_pct"
 print fast slow
+
+* both runs' samples for the datasheet
+setplot new
+let period_number = vector(nsamples)
+setscale period_number
+let fast_v = fast
+let slow_v = slow
+wrdata settle_samples.txt fast_v slow_v
 
 .endc

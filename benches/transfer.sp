@@ -22,6 +22,7 @@ vcodeflag code_flag 0 {code}
 save v(adc_c) v(code_flag)
 let npoints = 11
 let vout_k = vector(npoints)
+let cx_k = vector(npoints)
 
 * one conversion set for each Cx, sampled by the ADC as the third period ends
 let k = 0
@@ -31,6 +32,7 @@ dowhile k lt npoints
   tran 0.2n 1.52u 0 2n
   meas tran vsample find v(adc_c) at=1.502u
   let vout_k[k] = vsample
+  let cx_k[k] = @cx[capacitance]
   let k = k+1
 end
 let trimcode = v(code_flag)[0]
@@ -46,5 +48,14 @@ echo "span_v = $&span"
 echo "vout_peak_v = $&peak"
 echo "inl_pct_fs = $&inl"
 print vout_k deviation
+
+* curve for the datasheet
+setplot new
+let cx = cx_k
+setscale cx
+let vout = vout_k
+set wr_singlescale
+set wr_vecnames
+wrdata transfer_curve.txt vout
 
 .endc

@@ -158,7 +158,7 @@ def main():
     records = []
     for corner in args.corners.split(","):
         parameters = read_parameters(args.runs / corner / "model_parameters.txt")
-        record = corner_records(corner, parameters, args.work / corner)
+        record = corner_records(corner, parameters, args.work.resolve() / corner)
         print(" ".join(f"{name}={value}" for name, value in record.items()))
         records.append(record)
     write_rst(records, args.run, args.out)

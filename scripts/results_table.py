@@ -13,6 +13,8 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 # (the trim array or the comparator) reads "schematic", while the drawn core in it is
 # still extracted.
 VIEWS = {"schematic": "mixed", "configured": "extracted", "layout": "extracted"}
+# Benches that judge no analog netlist of their own
+BENCH_VIEWS = {"logic": "RTL and gates", "flow": "routed gates", "model": "model against mixed"}
 
 
 class TableError(Exception):
@@ -70,6 +72,7 @@ def table(rows, values):
             cells.append(f"{min(here, key=lambda value: margin(row, value)):.4g}" if here else "")
         if measured:
             _, where, worst, view = min(measured, key=lambda entry: margin(row, entry[2]))
+            view = BENCH_VIEWS.get(row["figure"].split(".")[0], view)
             status = "met" if margin(row, worst) >= 0 else "missed"
         else:
             where, view, status = "", "", "not measured"
@@ -80,14 +83,38 @@ def table(rows, values):
     return "\n".join(lines)
 
 
+def datasheet_table(rows, values):
+    """Minimum, typical and maximum of each measured row over the corners, conditions and
+    samples; typical is the worst value at tt."""
+    lines = ["| Parameter | Row | Min | Typ | Max | Unit | Limit | View |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        measured = values.get(row["name"], [])
+        if not measured:
+            continue
+        every = [value for _, _, value, _ in measured]
+        typical = [value for corner, _, value, _ in measured if corner == "tt"]
+        typ = f"{min(typical, key=lambda value: margin(row, value)):.4g}" if typical else ""
+        views = [BENCH_VIEWS[row["figure"].split(".")[0]]] if row["figure"].split(".")[0] in BENCH_VIEWS \
+            else sorted({view for _, _, _, view in measured})
+        limit = limit_text(row).replace(f" {row.get('unit', '')}", "") if row.get("unit") else limit_text(row)
+        if row.get("stretch"):
+            limit += " (stretch)"
+        lines.append(f"| {row['about']} | {row['name']} | {min(every):.4g} | {typ} | {max(every):.4g} | "
+                     f"{row.get('unit', '')} | {limit} | {', '.join(views)} |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "ridcav.toml")
     parser.add_argument("--values", type=Path, default=ROOT / "build" / "signoff" / "ridcav" / "spec" / "values.csv")
+    parser.add_argument("--datasheet", action="store_true", help="minimum, typical and maximum of each row")
     args = parser.parse_args()
     if not args.values.is_file():
         raise TableError(f"{args.values} is missing: run make test first")
-    print(table(rows_of(args.config), read_values(args.values)))
+    make = datasheet_table if args.datasheet else table
+    print(make(rows_of(args.config), read_values(args.values)))
 
 
 if __name__ == "__main__":

@@ -198,12 +198,16 @@ VDD (with VR2 first the VR2 pin drew 2.8 mA at tt on the first cut's schematic, 
     make results     # the README's tables from the last signoff runs
     make crossings   # each block's shortest bench once at the crossings; writes its table into doc/design_notes.rst
     make figures     # the picture of the drawn core
+    make curves      # the datasheet's curves (VOUT against Cx, settling, loop gain) from runs on the extracted core
+    make records     # linearity in 1 fF steps and a trim at every rest, on the model with each corner's parameters
+    make flow        # the trim logic through the stock OpenROAD flow, into build/flow
 
 `make run` prints the trimmed code for a 315 fF rest, then VOUT for Cx from the rest to the rest plus
 1040 fF in steps of 104 fF, each as it is simulated.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with
-ngspice (with its Icarus co-simulation library), Icarus Verilog, Yosys, Magic, netgen, KLayout with its
+ngspice (with its Icarus co-simulation library), Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under FLOW_HOME, Magic, netgen, KLayout with its
 Python module ($PYTHON_EXE; CI installs the klayout package from PyPI where that module is missing) and
 the SKY130 kit under PDK_ROOT. `make run` also installs matplotlib into build/venv for its plot. The
 last line of a signoff run decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
@@ -213,9 +217,10 @@ that failed is on the list of open items, signoff/pending, which `make test` pri
 |---|---|
 | ip | the five blocks and the top level, hand-written SPICE |
 | layout | the core's layout script (klayout.db) |
-| rtl | the trim logic, SystemVerilog |
-| benches | the benches (ngspice decks, the trim search as a Python command around ngspice and Icarus) and the crossing corners |
+| rtl | the trim logic and the converter's real-number model, SystemVerilog |
+| flow | the trim logic's OpenROAD-flow-scripts configuration, constraints and driver script |
+| benches | the benches (ngspice decks; the trim, model, logic and flow benches as Python commands around ngspice, Icarus and the flow; the model's and the logic's testbenches) and the crossing corners |
 | signoff | the sign-off configurations, the locked limits and the open items |
 | tests | unit tests of the project's own measurement and report code, their inputs in tests/cases, planted faults in tests/faults |
-| doc | design review, design notes and the layout picture |
-| scripts | `make run`, the results and crossings tables and the layout picture |
+| doc | datasheet, design review, design notes, the model records, the curves and the layout picture |
+| scripts | `make run`, the results, crossings and model record tables, the curves and the layout picture |
