@@ -5,6 +5,7 @@ import argparse
 import json
 import math
 import os
+import resource
 import re
 import subprocess
 import sys
@@ -177,6 +178,8 @@ def main():
 
     run_flow(Path(__file__).resolve().parent.parent, out)
     figures = read_results(out)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["tool_cpu_s"] = used.ru_utime + used.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

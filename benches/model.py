@@ -5,14 +5,13 @@ against the transistors over the Cx sweep at both ends of the rest range."""
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import trim as converter  # noqa: E402
-from trim import MeasureError, PERIOD_NS, STEP_FF, ns, parse_measures, run_ngspice  # noqa: E402
+from trim import MeasureError, PERIOD_NS, STEP_FF, ns, parse_measures, print_figures, run_ngspice  # noqa: E402
 
 RESTS_FF = (100.0, 600.0)
 POINTS = 11
@@ -257,10 +256,7 @@ def main():
         figures[f"span_v_rest_{rest:g}"] = transistors[-1] - transistors[0]
 
     figures["error_pct_fs"] = max(errors)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["simulator_cpu_s"] = used.ru_utime + used.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

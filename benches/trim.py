@@ -355,6 +355,11 @@ def main():
         figures["residue_lsb"] = abs(residue_ff) / cal["unit_ff"]
     else:
         figures["baseline_error_ff"] = abs(residue_ff)
+    print_figures(figures)
+
+
+def print_figures(figures):
+    """The bench's figures, then the CPU time of the simulations that it ran."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["simulator_cpu_s"] = used.ru_utime + used.ru_stime
     for name, value in figures.items():

@@ -271,29 +271,103 @@ Planted faults on drawn blocks
    layout alike, and startup_time reads 6 us (the rest of the run) at every
    corner.
 
+Model and logic
+---------------
+
+Model 0.7% off the transistors
+   The first model bench gave 0.43% of full scale at rest 100 fF and 0.72%
+   at 600 fF at tt, against 0.25%. The model's slope was 0.6% steeper than
+   the transistors', and its CR unit came out at 11.93 fF against the
+   12.00 fF that the trim bench measures. The calibration raised TRIM at CLK
+   falling in the period of the 1040 fF step, as the logic does. PH1 is
+   still high for a few nanoseconds after that edge while the reset switch
+   has already let go of SNS, so the half unit's plate went to VR2 and
+   moved part of a half unit into the step's conversion. The step read high,
+   and CF and the unit low. TRIM now rises in the middle of the next
+   phase 1, while the reset holds SNS, and the model is within 0.014% at tt
+   and 0.056% at ff_hot. In a real trim the same kick falls on the period
+   before the first trial, whose decision nobody reads.
+
+Half unit not exactly half
+   The model bench measures the half unit at 0.51 of the CR unit at tt,
+   0.54 at ss_cold and 0.47 at ff_hot, because the MIM edge term weighs
+   more on the small square. Together with the comparator's own offset
+   (0.25 to 0.74 mV without mismatch) this moves the search's rounding
+   point by up to 0.12 LSB. In the model records 58 of 501 trims at ff_hot
+   and 8 at ss_cold end one code off the nearest, and the worst baseline
+   is still 7.3 fF against 20 fF.
+
+Planted model and logic faults
+   The model fault leaves one unit out of the 32-unit bit. The model takes
+   its unit from a conversion at code 32, so its unit is 3% low while the
+   lower bits keep their weight. A scratch run of the model bench at tt
+   with the patch applied read 0.37% at rest 100 fF and 0.77% at 600 fF.
+   The logic fault keeps the bit on trial when CMP is 0. The logic
+   testbench then failed 168 of its 200 checks, every trim running to
+   code 0 or 63.
+
+Stretch rows
+------------
+
+4 MS/s missed at ss_cold
+   At 4 MS/s the settling error at ss_cold with a 600 fF rest was 0.32% of
+   full scale on the extracted core, and 0.35% and 0.33% at the crossings
+   ss 1.62 V 85 C and ff_hot with passives high. The waveform showed the same
+   error at every conversion, not a slow recovery from the step. It is the
+   op-amp's linear settling in phase 2 (a time constant of about 18 ns and
+   about 114 ns left before the ADC samples), while phase 1 and EXC settle
+   in about 40 ns. Five changes were tried on the schematic at ss_cold, rest
+   600 fF, where the unchanged design read 0.21%:
+
+   ============================================  ========  ===================================
+   Change                                        4 MS/s    Cost
+   ============================================  ========  ===================================
+   non-overlap resistors 32 um to 20 um long     0.198%    non-overlap 1.6 ns at ff 1.98 V -20 C
+   EXC switches three times wider                0.200%    none seen
+   Cc from three units to two                    0.006%    phase margin 56.4 deg at ff_hot
+   Cc units 17.5 x 13.75 um (Cc 21% lower)       0.033%    phase margin 62.7 deg at ff_hot
+   tail 100 to 160 uA (xm5 25 to 40 fingers)     0.021%    phase margin 70.9 deg, 0.82 mW at tt
+   ============================================  ========  ===================================
+
+   The longer phase 2 cannot help against an 18 ns time constant, so the
+   op-amp must be faster. Less Cc costs phase margin in phase 1 at ff_hot,
+   and more first-stage current costs little margin, because the phase 1
+   second pole is set by the output stage. We took the 160 uA tail. On the
+   extracted core it reads 0.031% at ss_cold and 0.058% and 0.059% at the
+   two crossings, with a phase margin of 69.6 deg at ff_hot. It costs DC
+   gain, because the pair and the mirror lose output resistance with
+   current: 63.1 dB at ff_hot (64.9 dB before) and 61.0 dB at ff 1.62 V
+   85 C (62.8 dB), and 0.1 mW at tt. A 128 uA tail (32 fingers) gave
+   0.104% at ss_cold and 0.14% at ss 1.62 V 85 C, so it was not enough.
+
 Open
 ----
 
 Noise above the stretch row
-   The noise estimate is 0.77 to 0.91 fF rms on the extracted core against
-   the stretch row's 0.25 fF, worst at ff_hot with Cx 1640 fF. On the first
-   cut's schematic, at tt and ff_hot, phase 1 gave 0.53 to 0.85 fF and phase
-   2 0.40 to 0.47 fF, and the noise was white (the same integrated from
-   1 MHz as from 1 kHz). We expect the phase 1 part to be the op-amp's noise
-   on SNS over the wide phase 1 bandwidth (a crossover of 44 to 59 MHz), so a
-   larger Cc or a narrower phase 1 bandwidth should lower it, at the cost of
-   settling time. The noise has not yet been split by device.
+   The noise estimate is 0.59 to 1.03 fF rms on the extracted core against
+   the stretch row's 0.25 fF, worst at ff_hot with Cx 1640 fF (0.91 fF before
+   the tail went to 160 uA). A split by device at ff_hot, Cx 1640 fF, on
+   the schematic put 194 uV rms on SNS in phase 1, which is 0.83 fF through
+   the 3.9 pF on SNS. The op-amp's mirror gave 29% of the power, the input
+   pair 19%, the second stage and the nulling resistor 20% and the bias
+   block, through VBP, 17%. About half of that power lies above 100 MHz,
+   well past the 53 MHz crossover, so the phase 1 bandwidth does not set
+   it. These changes were tried on the schematic at ff_hot, where the design
+   read 0.95 fF:
 
-4 MS/s at ss_cold
-   At 4 MS/s the settling error at ss_cold with a 600 fF rest was 0.114% of
-   full scale on the first cut's schematic. It is 0.150% once the step loads
-   EXC and the ADC samples after CLK (schematic with wire loads), 0.210% with
-   the 7.25 um CF units and no wire loads in the cells (schematic, scratch
-   run), and 0.321% on the extracted core. The first step comes from EXC,
-   whose VR2 side is about 650 ohm at ss_cold, now charging the whole
-   1640 fF, and the last from the layout's capacitance on SNS and in the
-   op-amp. The phase 2 waveform has not been split into slewing and linear
-   settling yet.
+   ============================================  ========  ===================================
+   Change                                        Noise     Cost
+   ============================================  ========  ===================================
+   Cc doubled (six units)                        0.88 fF   settling 0.18% at 2 MS/s, ss_cold
+   Cc four times (twelve units)                  0.87 fF   settling slower still
+   Cc doubled and the mirror 4 um long           1.09 fF   none measured
+   Cc doubled and the tail doubled               1.19 fF   0.89 mW, gain 61.6 dB
+   reset switch 3 um wide instead of 10 um       0.89 fF   phase margin 64.8 deg
+   ============================================  ========  ===================================
+
+   The row needs about 14 times less noise power. That takes a different
+   scheme (band-limiting SNS in phase 1, a filtered VBP and a lower-noise
+   mirror together), not a change of size, so the row stands as a miss.
 
 .. crossings table, written by make crossings (scripts/crossings_table.py)
 

@@ -3,14 +3,14 @@
 .subckt ridcav_opamp VDD VSS INP INN OUT VBP VBN
 * VBN is not used here. The port keeps the top level's pin-out.
 
-* input stage, about 100 uA at tt
+* input stage, about 160 uA at tt
 * The pair's n-well sits on VDD. Its body effect lifts the tail, which keeps
 * the pair saturated above the mirror with the inputs at 0.35 V.
 xm1 mirror INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 ; low Vt for tail headroom at ss 1.62 V, long for gain at 85 C, about 0.4 pF on SNS
 xm2 first INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 ; matches xm1
 xm3 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; low Vt keeps the pair's drains down, long for gain
 xm4 first mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; matches xm3
-xm5 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54 ; 25 VBP fingers for 100 uA, 0.3 V above saturation at ss_cold
+xm5 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=40 ad=12.06 as=12.06 pd=95.26 ps=95.26 ; 40 VBP fingers for 160 uA, 0.28 V above saturation at ss_cold
 
 * output stage, about 270 uA at tt
 xm6 OUT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=0.75 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5 ; gm of 4.3 mS holds the phase 1 pole above 1.9 x GBW, saturated at OUT 0.35 V

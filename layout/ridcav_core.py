@@ -420,7 +420,7 @@ DEVICES_OPAMP = {
     # xm3 and xm4 on one diffusion
     "mirror_row": ("nfet_01v8_lvt", {"w": 4, "l": 2, "nf": 8, "guard": 0, "topc": 1, "botc": 0}),
     "mirror_dummy": ("nfet_01v8_lvt", {"w": 4, "l": 2, "nf": 1, "guard": 0, "topc": 1, "botc": 0}),
-    "xm5": ("pfet_01v8", {"w": 2, "l": 0.5, "nf": 25, "topc": 1, "botc": 0, **OPAMP_GUARD}),
+    "xm5": ("pfet_01v8", {"w": 2, "l": 0.5, "nf": 40, "topc": 1, "botc": 0, **OPAMP_GUARD}),
     "xm6": ("nfet_01v8_lvt", {"w": 6, "l": 0.75, "nf": 24, "topc": 1, "botc": 0, **OPAMP_GUARD}),
     "xm7": ("pfet_01v8", {"w": 2, "l": 0.5, "nf": 68, "topc": 0, "botc": 1, **OPAMP_GUARD}),
     "xr1": ("res_high_po_1p41", {"l": 5, **OPAMP_GUARD}),

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Simulator time of a signoff run, by bench and the rows that each bench serves.
 
-A command bench prints the CPU time of its simulations (simulator_cpu_s). A deck prints
-none, because ngspice's own counters restart at every reset, so its time is the span from
-the deck's file to the end of its log. Every ngspice run has one thread, so on a machine
+A command bench prints the CPU time of its simulations (simulator_cpu_s), or of the tools
+that it runs (tool_cpu_s, the flow). A deck prints none, because ngspice's own counters
+restart at every reset, so its time is the span from the deck's file to the end of its log. Every ngspice run has one thread, so on a machine
 that runs no more decks than it has cores the span is close to the CPU time."""
 
 import argparse
@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from results_table import rows_of  # noqa: E402
 
-COMMAND = re.compile(r"^simulator_cpu_s = (\S+)\s*$", re.MULTILINE)
+COMMAND = re.compile(r"^(?:simulator|tool)_cpu_s = (\S+)\s*$", re.MULTILINE)
 
 
 class TimeError(Exception):

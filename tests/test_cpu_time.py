@@ -37,6 +37,12 @@ class RunTime(unittest.TestCase):
         (run / "command.log").write_text("code = 8\nsimulator_cpu_s = 22.75\nspan_v = 0.8\n")
         self.assertAlmostEqual(cpu_time.run_seconds(run), 22.75)
 
+    def test_tool_figure(self):
+        run = self.folder / "flow" / "tt"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text("violations = 0\ntool_cpu_s = 61.5\n")
+        self.assertAlmostEqual(cpu_time.run_seconds(run), 61.5)
+
     def test_deck_older_log_fails(self):
         deck_run(self.folder / "loop" / "tt", 1012.5, 1000.0)
         with self.assertRaises(cpu_time.TimeError):
