@@ -73,6 +73,8 @@ results:
 	@echo
 	$(PYTHON) scripts/results_table.py --config signoff/ridcav_core.toml --values build/signoff/ridcav_core/spec/values.csv
 	@echo
+	$(PYTHON) scripts/results_table.py --datasheet
+	@echo
 	$(PYTHON) scripts/cpu_time.py
 
 # power-up with VR2 ahead of VDD, a listed case against the power-up rule

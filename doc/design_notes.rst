@@ -371,7 +371,7 @@ Noise above the stretch row
 
 .. crossings table, written by make crossings (scripts/crossings_table.py)
 
-Values from make crossings on commit c00874c (2026-12-23). Each cell is the worst value of the row at that crossing, without mismatch.
+Values from make crossings on commit 2010c8b (2026-12-23). Each cell is the worst value of the row at that crossing, without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -385,11 +385,11 @@ Values from make crossings on commit c00874c (2026-12-23). Each cell is the wors
      - ff_hot_highrc
    * - baseline_error_nominal
      - <= 20 fF
-     - 6.613
-     - 2.343
-     - 4.372
-     - 3.571
-     - 6.538
+     - 6.495
+     - 1.914
+     - 4.562
+     - 3.478
+     - 6.792
    * - bias_startup_nominal
      - <= 2 us
      - 0
@@ -420,25 +420,25 @@ Values from make crossings on commit c00874c (2026-12-23). Each cell is the wors
      - 0.2422
    * - opamp_dc_gain
      - >= 60 dB
-     - 67.35
-     - 62.81
-     - 69.64
-     - 69.63
-     - 66.88
+     - 66.78
+     - 60.98
+     - 69.48
+     - 69.57
+     - 66.06
    * - opamp_tail_margin
      - >= 0 V
-     - 0.3766
-     - 0.4665
-     - 0.7103
-     - 0.2518
-     - 0.833
+     - 0.3377
+     - 0.4207
+     - 0.6774
+     - 0.2197
+     - 0.7935
    * - phase_margin
      - >= 55 deg
-     - 77.06
-     - 68.85
-     - 73.64
-     - 70.89
-     - 79.08
+     - 75.43
+     - 68.73
+     - 70.43
+     - 68.72
+     - 76.65
    * - phase_nonoverlap_nominal
      - >= 1.5 ns
      - 6.579
@@ -455,25 +455,25 @@ Values from make crossings on commit c00874c (2026-12-23). Each cell is the wors
      - 2.08
    * - settling_error
      - <= 0.1 % FS
-     - 0.001845
-     - 0.001644
-     - 0.0008761
+     - 0.00132
+     - 0.001755
+     - 0.000657
      - 0.0003285
-     - 0.001845
+     - 0.001987
    * - settling_error_4msps
      - <= 0.1 % FS
-     - 0.3481 (missed)
-     - 0.05734
-     - 0.006899
-     - 0.01051
-     - 0.3298 (missed)
+     - 0.05791
+     - 0.0181
+     - 0.0005475
+     - 0.0007666
+     - 0.0592
    * - startup_injector
      - <= 1 %
-     - 8.349e-05
-     - 0.0001678
-     - 3.698e-05
-     - 2.102e-05
-     - 0.009225
+     - 8.422e-05
+     - 0.0001676
+     - 3.813e-05
+     - 2.252e-05
+     - 0.009218
    * - startup_time
      - <= 2 us
      - 0
@@ -483,11 +483,11 @@ Values from make crossings on commit c00874c (2026-12-23). Each cell is the wors
      - 0
    * - stored_code
      - <= 0.65 LSB
-     - 0.1603
-     - 0.2371
-     - 0.09076
-     - 0.3618
-     - 0.4529
+     - 0.1696
+     - 0.1684
+     - 0.109
+     - 0.3522
+     - 0.4707
    * - trim_rounding
      - <= 0
      - 0
@@ -497,12 +497,12 @@ Values from make crossings on commit c00874c (2026-12-23). Each cell is the wors
      - 0
    * - vout_hold
      - >= 2 ns
-     - 7.717
-     - 4.735
+     - 7.718
+     - 4.734
      - 4.63
      - 6.096
      - 7.204
 
-Missed at a crossing: settling_error_4msps at ss_hot_lowv: 0.3481, settling_error_4msps at ff_hot_highrc: 0.3298.
+No row is missed at a crossing.
 
 .. end of crossings table

@@ -83,24 +83,52 @@ def table(rows, values):
     return "\n".join(lines)
 
 
+# The datasheet's electrical characteristics: parameter, conditions and the rows behind it
+DATASHEET = [
+    ("Output span for 1040 fF", "rests 100 and 600 fF", ["span"]),
+    ("Nonlinearity, end-point line", "11 points over the full change", ["nonlinearity"]),
+    ("Settling error, full-scale step, 2 MS/s", "rests 100 and 600 fF", ["settling_error"]),
+    ("Settling error, full-scale step, 4 MS/s", "rests 100 and 600 fF", ["settling_error_4msps"]),
+    ("Baseline error after trim, referred to Cx", "rests 100, 315 and 600 fF, 16 samples", ["baseline_error"]),
+    ("Input-referred noise, estimate from .noise", "Cx 100 and 1640 fF", ["input_noise"]),
+    ("Supply power", "2 MS/s, mid-scale Cx, tt only", ["supply_power"]),
+    ("Bias start-up after a 10 us supply ramp", "", ["startup_time"]),
+    ("Op-amp DC gain", "VOUT 0.35 and 1.29 V", ["opamp_dc_gain"]),
+    ("Loop-gain phase margin in the converter", "each phase, Cx 100 and 1640 fF, code 0 and 63", ["phase_margin"]),
+    ("VOUT hold after CLK rising", "both ends of the output range, supply and temperature ends",
+     ["vout_hold", "vout_hold_extremes"]),
+    ("Phase non-overlap", "16 samples, supply and temperature ends", ["phase_nonoverlap", "phase_nonoverlap_extremes"]),
+    ("Comparator offset", "16 samples", ["comparator_offset"]),
+    ("Comparator decision after CLK rising", "overdrive below 0.5 mV, 16 samples", ["comparator_decision"]),
+    ("CF switch on-resistance", "worst over VOUT 0.34 to 1.29 V", ["cf_switch_ron"]),
+    ("Stored code residue", "600 fF rest, code on code_static after reset", ["stored_code"]),
+    ("Model against transistors", "Cx sweep at rests 100 and 600 fF, tt only", ["model_error"]),
+]
+
+
 def datasheet_table(rows, values):
-    """Minimum, typical and maximum of each measured row over the corners, conditions and
-    samples; typical is the worst value at tt."""
-    lines = ["| Parameter | Row | Min | Typ | Max | Unit | Limit | View |",
+    """Minimum, typical and maximum of each datasheet parameter over the corners, conditions
+    and samples of its rows; typical is the worst value at tt."""
+    by_name = {row["name"]: row for row in rows}
+    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |",
              "|---|---|---|---|---|---|---|---|"]
-    for row in rows:
-        measured = values.get(row["name"], [])
-        if not measured:
-            continue
+    for label, conditions, names in DATASHEET:
+        missing = [name for name in names if name not in by_name or not values.get(name)]
+        if missing:
+            raise TableError(f"no values for {', '.join(missing)}")
+        row = by_name[names[0]]
+        measured = [entry for name in names for entry in values[name]]
         every = [value for _, _, value, _ in measured]
         typical = [value for corner, _, value, _ in measured if corner == "tt"]
         typ = f"{min(typical, key=lambda value: margin(row, value)):.4g}" if typical else ""
-        views = [BENCH_VIEWS[row["figure"].split(".")[0]]] if row["figure"].split(".")[0] in BENCH_VIEWS \
-            else sorted({view for _, _, _, view in measured})
-        limit = limit_text(row).replace(f" {row.get('unit', '')}", "") if row.get("unit") else limit_text(row)
+        bench = row["figure"].split(".")[0]
+        views = [BENCH_VIEWS[bench]] if bench in BENCH_VIEWS else sorted({view for _, _, _, view in measured})
+        limit = limit_text(row)
+        if row.get("unit"):
+            limit = limit.replace(f" {row['unit']}", "")
         if row.get("stretch"):
             limit += " (stretch)"
-        lines.append(f"| {row['about']} | {row['name']} | {min(every):.4g} | {typ} | {max(every):.4g} | "
+        lines.append(f"| {label} | {conditions} | {min(every):.4g} | {typ} | {max(every):.4g} | "
                      f"{row.get('unit', '')} | {limit} | {', '.join(views)} |")
     return "\n".join(lines)
 

@@ -54,22 +54,28 @@ if __name__ == "__main__":
 
 
 class Datasheet(unittest.TestCase):
+    ROWS = [dict(GAIN, about="gain"), dict(SETTLE, about="settling")]
+
+    def line(self, values, label):
+        original = results.DATASHEET
+        results.DATASHEET = [(label, "", [{"Gain": "opamp_dc_gain", "Settling": "settling_error"}[label]])]
+        try:
+            return results.datasheet_table(self.ROWS, values).splitlines()[2].split(" | ")
+        finally:
+            results.DATASHEET = original
+
     def test_min_typ_max(self):
         values = results.read_values(CASES / "values_written.csv")
-        row = dict(GAIN, about="open-loop DC gain")
-        cells = results.datasheet_table([row], values).splitlines()[2].split(" | ")
         # typical is the worst at tt: 69.1 of 69.1 and 70.2
-        self.assertEqual(cells[2:5], ["65", "69.1", "70.4"])
+        self.assertEqual(self.line(values, "Gain")[2:5], ["65", "69.1", "70.4"])
 
     def test_typical_of_a_max_row(self):
         for order in (1, -1):
             values = {"settling_error": [("tt", "tt a", 0.02, "schematic"),
                                          ("tt", "tt b", 0.03, "schematic"),
                                          ("ff_hot", "ff_hot a", 0.01, "schematic")][::order]}
-            row = dict(SETTLE, about="settling")
-            cells = results.datasheet_table([row], values).splitlines()[2].split(" | ")
-            self.assertEqual(cells[2:5], ["0.01", "0.03", "0.03"])
+            self.assertEqual(self.line(values, "Settling")[2:5], ["0.01", "0.03", "0.03"])
 
-    def test_unmeasured_row_left_out(self):
-        row = {"name": "model_error", "figure": "model.error_pct_fs", "max": 0.25, "about": "model"}
-        self.assertEqual(len(results.datasheet_table([row], {}).splitlines()), 2)
+    def test_unmeasured_row_fails(self):
+        with self.assertRaises(results.TableError):
+            self.line({}, "Gain")

@@ -9,7 +9,10 @@ feedback capacitor CF, so that at the end of phase 2
     VOUT = VR1 + (Cx - CR) / CF x (VR2 - VR1)
 
 with no offset term. CR is a 6-bit binary-weighted MIM array that an on-chip successive-approximation
-search sets once in production, so that the full 0.8 V span is left for the signal.
+search sets once in production, so that the full 0.8 V span is left for the signal. The datasheet
+(doc/datasheet.md) is written for the integrator: pins, timing, characteristics over the corners, the
+power-up rule and the tester's trim procedure. A real-number SystemVerilog model of the converter
+(rtl/ridcav_model.sv) serves system simulation.
 
 ## Block diagram
 
@@ -166,7 +169,7 @@ the code acts only in phase 2, which starts after the delay.
 | CF | 10 MIM units of 7.25 x 7.25 um, with the extracted fringe and wiring about 1170 fF at tt |
 | CR unit | 2.30 x 2.30 um MIM, 12.0 fF at tt (14.4 fF high, 9.9 fF low) |
 | Half unit (TRIM) | 1.58 x 1.58 um MIM, 6.0 fF at tt |
-| Op-amp | two-stage Miller, pfet_01v8_lvt input pair of 120/1.5 um, 100 uA tail, 270 uA second stage, Cc 1.87 pF with a 1.4 kohm nulling resistor |
+| Op-amp | two-stage Miller, pfet_01v8_lvt input pair of 120/1.5 um, 160 uA tail, 270 uA second stage, Cc 1.87 pF with a 1.4 kohm nulling resistor |
 | Bias | constant-gm beta multiplier (K = 4) on res_high_po, about 8 uA a branch, with start-up |
 | Clock delay | res_high_po 0.35 x 40 um and an 8 x 8 um MIM between balanced inverters |
 | Reset switch | nfet_01v8 10/0.15 um on the early phase PH1E |
@@ -188,7 +191,8 @@ of the MSB trial, so the half-unit capacitor is charged in the phase 1 before it
 applied at CLK falling, the comparator decides at CLK rising, and the logic reads CMP at the next CLK
 falling. After the last bit, TRIM falls and DONE rises, and the tester reads CODE and stores it for
 code_static. VR1 and VR2 must never exceed VDD by more than 0.3 V, so they are applied with or after
-VDD (with VR2 first the VR2 pin drew 2.8 mA at tt on the first cut's schematic, see `make vr2-first`).
+VDD (with VR2 first the VR2 pin back-feeds VDD with a few milliamperes, see `make vr2-first` and the
+datasheet).
 
 ## Using the project
 

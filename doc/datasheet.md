@@ -1,0 +1,269 @@
+# Ridcav datasheet
+
+Ridcav is a capacitance-to-voltage converter for a capacitive pressure sensor, delivered as a hard
+macro in SKY130 with its trim logic in SystemVerilog. It converts the sensor once every clock period
+(2 MS/s) into a voltage for the sampling capacitor of an oversampled ADC on the same die. A 6-bit
+capacitor array, set once by an on-chip trim at the tester, cancels the sensor's rest capacitance, so
+the whole 0.8 V output span is left for the 1040 fF change that carries the pressure signal.
+
+## How it works
+
+The converter is a single-ended switched-capacitor charge amplifier with offset storage. The sensor
+Cx sits between the drive pin EXC and the sense pin SNS, which is the op-amp's inverting input.
+
+- Phase 1 (CLK high). The reset switch shorts VOUT to SNS, so SNS settles at VR1 plus the op-amp's
+  offset and the feedback capacitor CF stores that offset. EXC is at VR2 and every plate of the trim
+  array CR is at VR1.
+- Phase 2 (CLK low). EXC falls to VR1, the CR units whose CODE bit is set rise to VR2, and CF closes
+  the loop from SNS to VOUT. The charge that Cx and CR move lands on CF.
+
+At the end of phase 2
+
+    VOUT = VR1 + (Cx - CR) / CF x (VR2 - VR1)
+
+and the op-amp's offset cancels, because SNS is at the same voltage at the end of both phases. VOUT is
+valid at CLK rising, where the ADC samples it. With VR2 - VR1 = 0.9 V and CF = 1170 fF, 1040 fF of
+sensor change gives 0.8 V.
+
+    CLK ──► switches ──PH1,PH1B,PH2,PH2B──► trim array ◄── CODE[5:0], TRIM
+            (delay,    │                    │ (CR, half-unit capacitor)
+             phases,   │                    ▼
+             CF, reset)│
+    VR2, VR1 ─────────►├──── EXC ──► sensor Cx ──► SNS ──┬──► op-amp (−) ──┬──► VOUT ──► ADC
+                       │                                 │   (+) ◄── VR1   │
+                       └───── CF and reset switch ───────┴─────────────────┘
+    bias ──VBP,VBN──► op-amp, comparator            comparator (VOUT against VR1, on CLK, EN = TRIM) ──► CMP
+                                                    trim logic (CMP in; CODE, TRIM, DONE out)
+
+CR holds 63 units of 12.0 fF in binary-weighted groups (0 to 756 fF at tt). The trim logic runs a
+successive-approximation search on CODE with the sensor at rest, comparing VOUT with VR1 at the end of
+each phase 2. While TRIM is high a half-unit capacitor is driven like the sensor, which adds half an LSB
+to Cx, so the search rounds to the nearest code instead of truncating. The tester stores the code,
+which then drives CODE through the logic's static inputs.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VR1 | reference input | 0.35 V. Output rest level, op-amp input common mode and comparator reference |
+| VR2 | reference input | 1.25 V. Sensor drive level |
+| CLK | input | conversion clock, 50% duty. High is phase 1, low is phase 2 |
+| EXC | output | sensor drive plate, VR2 in phase 1 and VR1 in phase 2 |
+| SNS | analog input | sensor sense plate |
+| VOUT | output | converter output, valid at CLK rising, 0.34 to 1.29 V |
+| CODE0 to CODE5 | input | CR code, from the trim logic |
+| TRIM | input | high during the trim search, from the trim logic. Enables the comparator and the half unit |
+| CMP | output | comparator decision, 1 when VOUT is above VR1 at CLK rising, held for the period, 0 while TRIM is low |
+
+The trim logic, module ridcav_trim, is synthesised into the digital part of the chip:
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | the converter's CLK. The logic acts on its falling edge |
+| rst_n | input | asynchronous reset, active low |
+| start | input | starts one search at the next CLK falling edge. Ignored until reset once DONE is high |
+| cmp | input | the macro's CMP |
+| code_static[5:0] | input | the stored code, which drives CODE outside a search |
+| code[5:0] | output | to CODE0 to CODE5. The search register while TRIM or DONE is high, code_static otherwise |
+| trim | output | to TRIM |
+| done | output | high from the end of a search until reset |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| VR1 | | 0.35 | | V |
+| VR2 | | 1.25 | | V |
+| VR1, VR2 above VDD at any time | | | 0.3 | V |
+| CLK frequency | | 2 | | MHz |
+| Sensor rest capacitance | 100 | | 600 | fF |
+| Sensor change above rest (full scale) | | | 1040 | fF |
+| Sensor lead, each side | | 200 ohm, 0.5 pF | | |
+| Load on VOUT (ADC sampling capacitor through its switch) | | 0.5 pF, 200 ohm | | |
+| VR1 and VR2 source | | 100 ohm, 10 pF at the pin | | |
+
+Every figure below was simulated with the sources and loads of the typical column. The ADC's
+sampling capacitor is reset to VR1 in phase 1 and connected to VOUT in phase 2.
+
+## Timing
+
+| Parameter | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| CLK period | | 500 | | ns | 4 MS/s is a stretch goal and is not met at every corner |
+| CLK rising to the end of phase 2 (CF switch opens) | 4.5 | | 9.4 | ns | the same delay on CLK falling, so phase 2 keeps 240 to 246 ns |
+| VOUT valid | | | | | at CLK rising |
+| VOUT hold after CLK rising (50%), within 0.1% of the span | 2 | | | ns | 4.6 ns or more in simulation |
+| ADC switch opens after CLK rising (50%) | | 1 | 2 | ns | |
+| CODE and TRIM change | | | | | at CLK falling, settled within 3 ns |
+| CMP valid after CLK rising | | | 1.25 | ns | limit 50 ns; the logic reads CMP at the next CLK falling |
+| CMP held | | | | | for the period, and 0 while TRIM is low |
+
+The delay and phase 2 length come from the phases bench in the sign-off run named under electrical
+characteristics, over the corners, 16 mismatch samples and the supply and temperature ends.
+
+One conversion, as the ADC sees it:
+
+    CLK   ‾‾‾‾‾‾‾‾‾‾‾‾\____________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+            phase 1   :         phase 2            : phase 1
+    VOUT  ── at VR1 ──:/‾‾‾ settles to VR1 + (Cx - CR)/CF x 0.9 V ‾‾‾\__ back to VR1
+    ADC      reset    : tracks VOUT                ^ samples here (switch opens 1 to 2 ns after CLK rises)
+    CODE  may change here                           CMP decided here, read by the logic at the next CLK falling
+
+## Electrical characteristics
+
+Every figure below comes from one sign-off run, `bash .ci/run` in a fresh clone of commit 3586625 on
+2026-12-23, which ended in SIGNOFF PASS. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
+-20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Min and max cover the three
+corners, the row's conditions and, where marked, 16 fixed-seed mismatch samples at each corner. Typ is
+the worst value at tt. The view says what was simulated: "extracted" is the drawn core from its layout
+(capacitance only), and "mixed" is the drawn core extracted with the trim array and the comparator
+from their schematics.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
+|---|---|---|---|---|---|---|---|
+| Output span for 1040 fF | rests 100 and 600 fF | 0.705 | 0.800 | 0.913 | V | 0.66 to 0.94 (0.792 to 0.808 at tt) | mixed |
+| Nonlinearity, end-point line | 11 points over the full change | 0.0048 | 0.0064 | 0.0098 | % FS | 0.5 | mixed |
+| Settling error, full-scale step, 2 MS/s | rests 100 and 600 fF | 0.0003 | 0.0008 | 0.0020 | % FS | 0.1 | mixed |
+| Settling error, full-scale step, 4 MS/s | rests 100 and 600 fF | 0.0048 | 0.063 | 0.32 | % FS | 0.1 (stretch, missed at ss_cold) | mixed |
+| Baseline error after trim, referred to Cx | rests 100, 315 and 600 fF, 16 samples | 0.88 | 2.98 | 8.90 | fF | 20 | mixed |
+| Input-referred noise, estimate from .noise | Cx 100 and 1640 fF | 0.59 | 0.82 | 0.91 | fF rms | 0.25 (stretch, missed) | mixed |
+| Supply power | 2 MS/s, mid-scale Cx, tt | | 0.719 | | mW | 1.1 | mixed |
+| Bias start-up after a 10 us supply ramp | | 0 | 0 | 0 | us | 2 | mixed |
+| Op-amp DC gain | VOUT 0.35 and 1.29 V | 64.9 | 69.1 | 70.4 | dB | 60 | extracted |
+| Loop-gain phase margin in the converter | each phase, Cx 100 and 1640 fF, code 0 and 63 | 70.6 | 75.5 | 96.4 | deg | 55 | mixed |
+| VOUT hold after CLK rising | both ends of the output range, and the supply and temperature ends | 4.6 | 5.8 | 9.0 | ns | 2 | mixed |
+| Phase non-overlap | 16 samples, and the supply and temperature ends | 3.3 | 4.1 | 6.6 | ns | 1.5 | mixed |
+| Comparator offset | 16 samples | 0.24 | 1.75 | 3.24 | mV | 6 | mixed |
+| Comparator decision after CLK rising | overdrive below 0.5 mV, 16 samples | 0.62 | 0.86 | 1.25 | ns | 50 | mixed |
+| CF switch on-resistance | worst over VOUT 0.34 to 1.29 V | 128 | 196 | 536 | ohm | 2000 | extracted |
+| Stored code residue | 600 fF rest, code on code_static after reset | 0.12 | 0.12 | 0.13 | LSB | 0.65 | mixed |
+| Model against transistors | Cx sweep at rests 100 and 600 fF, tt | | 0.014 | | % FS | 0.25 | model against mixed |
+
+The trim logic, in the same run: its self-checking testbench around the model found no failure in 200
+checks, and the reset test found no unknown output on the RTL or the synthesised gates. Through the
+kit's OpenROAD flow (sky130hd, clocked at 100 ns, 2.5 times the 4 MS/s period) it routes with no DRC or
+antenna violation in a 60 x 60 um block, with a worst setup slack of 25.9 ns and a worst hold slack of
+0.26 ns over the slow and fast corners with a 5% derate. The kit's fast Liberty stops at 1.95 V, 30 mV
+below the top of the supply range.
+
+## Power-up
+
+VR1 and VR2 must never exceed VDD by more than 0.3 V, so they are applied with VDD or after it. The
+transmission gates that connect EXC and the CR plates to VR2 have p+ diffusions on VR2 in n-wells on
+VDD. With VR2 up and VDD still low, those diffusions forward-bias into the n-wells and back-feed VDD
+through them.
+
+The case was simulated with VR2 at 1.25 V from the start and VDD and VR1 ramped over 10 us (`make
+vr2-first` on commit 1782fb9, core extracted). VR2 drew a peak of 2.4 mA at ss_cold, 2.8 mA at tt and
+3.5 mA at ff_hot through its 100 ohm source, and VDD was back-fed by the same current. Once VDD was up
+the VR2 current fell below 1 nA and conversions were normal. The simulation says nothing about
+latch-up or the stress on the junctions, so the rule stands and the case is listed as open below.
+
+The bias block starts by itself within the supply ramp. With VDD, VR1 and VR2 ramped together over
+10 us, the bias current is within 1% of its final value at the end of the ramp at every corner
+(startup_time in the table above).
+
+## Trim at the tester
+
+The trim is done once for each part, with the sensor at rest, at any supply and temperature in the
+operating range. The clock must run at its normal frequency, and the sensor must not move for the
+whole search. Inputs to the logic (rst_n, start) should change while CLK is high and at least 20 ns
+before it falls, because the logic has no synchroniser.
+
+| Step | Action | Time |
+|---|---|---|
+| 1 | Apply VDD, then VR1 and VR2, and start CLK at 2 MHz. Leave the sensor at rest | settled 2 us after the supply ramp |
+| 2 | Drive rst_n low, then high again | at least one CLK period low |
+| 3 | Raise start | while CLK is high |
+| 4 | Wait. TRIM rises at the next CLK falling edge, six trials follow from the MSB down, one a period, and at the eighth falling edge TRIM falls and DONE rises | 8 periods (4 us) from step 3 |
+| 5 | Lower start. Read CODE[5:0] and DONE. DONE must be 1, otherwise repeat from step 2 | |
+| 6 | Store the code in the chip's non-volatile memory | |
+| 7 | Drive code_static[5:0] from the stored code, and reset the logic (rst_n low, then high). CODE now follows code_static, and start stays low in the field | one CLK period |
+| 8 | Check. With the sensor at rest, VOUT at CLK rising lies within the baseline error of VR1 (20 fF, or about 15 mV at the lowest span) | one period |
+
+After a power cycle in the field only step 7 is needed: the logic comes out of reset with CODE driven by
+code_static and never starts a search by itself.
+
+## Real-number model
+
+rtl/ridcav_model.sv models the converter for system simulation. Its ports follow the macro's pins,
+with reals for the analog ones (volts, and the sensor as cx_ff in femtofarads), and it includes the
+comparator deciding on CLK rising. VOUT at the end of phase 2 is
+
+    VOUT = VR1 + (Cx + Coffset + Chalf - CODE x Cunit) / CF x (VR2 - VR1) / (1 + 1 / (A beta))
+
+less the settling left at the end of phase 2, with a time constant of 1 / (2 pi GBW beta), where beta is
+CF over the total capacitance on SNS and A is the op-amp's DC gain at that output level. The model
+leaves out slewing, so it reads the 4 MS/s settling low. Its parameters come from simulations of the
+blocks at the same corner (the model bench): conversions at codes 0 and 32, a 1040 fF step and a
+conversion with TRIM high give CF, the CR unit, the half unit and the offset referred to Cx, the op-amp
+bench gives A and GBW, and the comparator bench gives its offset and delay.
+
+The model bench's parameters at the three corners, from the runs of `make records` on commit 1782fb9
+(2026-12-23, core extracted), and the model against the transistors over the Cx sweep at both rests:
+
+| Parameter | ss_cold | tt | ff_hot | Unit |
+|---|---|---|---|---|
+| CF | 1326.5 | 1169.0 | 1023.5 | fF |
+| CR unit | 14.445 | 12.005 | 9.871 | fF |
+| Half unit | 7.747 | 6.117 | 4.638 | fF |
+| Offset referred to Cx | 8.44 | 10.79 | 13.17 | fF |
+| Op-amp DC gain, VOUT 0.35 V / 1.29 V | 70.4 / 70.1 | 69.1 / 70.2 | 64.9 / 67.5 | dB |
+| Op-amp unity-gain frequency, phase 2 load | 41.2 | 53.6 | 65.1 | MHz |
+| Comparator offset, no mismatch | 0.25 | 0.25 | 0.74 | mV |
+| Comparator decision after CLK rising | 1.19 | 0.80 | 0.66 | ns |
+| Model against transistors, largest difference | 0.0044 | 0.0140 | 0.0563 | % FS |
+
+The specification's row holds the model within 0.25% of full scale at tt. The other SNS capacitance
+(600 fF, mostly the sensor lead) is a fixed estimate, because it only enters the loop-gain and settling
+terms. The model records, written by `make records`, hold nonlinearity in 1 fF steps and a trim
+at every rest from 100 to 600 fF at each corner's parameters, all within the specification's limits
+(worst baseline 7.3 fF at ss_cold).
+
+## Curves
+
+The curves are made by `make curves` (scripts/datasheet_curves.py) from simulations of the converter
+with the core extracted. Each picture names its run at the bottom.
+
+![VOUT against Cx at the trimmed code](curve_transfer.png)
+
+VOUT at the ADC's sample against Cx, from the rest to the rest plus 1040 fF, at the code that a trim
+gives. The span follows CF's absolute value, which moves with the MIM corner (0.705 V at ss_cold,
+0.913 V at ff_hot).
+
+![Settling after a full-scale step](curve_settling.png)
+
+A full-scale step of Cx at 2 MS/s with a 600 fF rest. The step is applied in phase 1, and VOUT settles
+through phase 2 to within 0.002% of full scale by the ADC's sample.
+
+![Loop gain in each phase](curve_loop_gain.png)
+
+Loop gain inside the converter, with CLK held in each phase, at both ends of Cx at tt. Phase 1 (unity
+feedback through the reset switch) has the higher crossover; phase 2 has a feedback factor of 0.26 to
+0.44.
+
+![The drawn core](layout_core.png)
+
+The drawn core: bias (26.8 x 20.7 um), op-amp (64.0 x 63.5 um) and switch network with CF
+(167.1 x 58.4 um). The trim array and the comparator stay schematic in this release.
+
+## Open items
+
+Every row of the specification is met in the run named under electrical characteristics, except one
+stretch row. These items are open or limited:
+
+- Input-referred noise misses its stretch row of 0.25 fF rms: the estimate is 0.59 to 1.03 fF rms.
+  About half of the phase 1 noise power on SNS lies above 100 MHz, and five changes of size gave at
+  best 8% less, so the row needs a different scheme rather than a resize.
+- Noise is an estimate from .noise in each phase, because ngspice has no periodic noise analysis.
+- VR2 applied before VDD back-feeds VDD (2.4 to 3.5 mA in simulation) and is forbidden by the
+  power-up rule.
+- The trim array and the comparator are simulated from their schematics with estimated wiring. The
+  drawn core is simulated from its layout with capacitance only.
+- The trim logic's timing uses the kit's fast Liberty at 1.95 V, 30 mV below the top of the supply
+  range, and one set of extraction rules for both corners.
+- The model leaves out slewing, and takes the capacitance on SNS other than Cx, CF and CR as a fixed
+  600 fF.
