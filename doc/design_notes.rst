@@ -285,7 +285,7 @@ Model 0.7% off the transistors
    moved part of a half unit into the step's conversion. The step read high,
    and CF and the unit low. TRIM now rises in the middle of the next
    phase 1, while the reset holds SNS, and the model is within 0.014% at tt
-   and 0.056% at ff_hot. In a real trim the same kick falls on the period
+   and 0.072% at ff_hot. In a real trim the same kick falls on the period
    before the first trial, whose decision nobody reads.
 
 Half unit not exactly half
@@ -293,9 +293,9 @@ Half unit not exactly half
    0.54 at ss_cold and 0.47 at ff_hot, because the MIM edge term weighs
    more on the small square. Together with the comparator's own offset
    (0.25 to 0.74 mV without mismatch) this moves the search's rounding
-   point by up to 0.12 LSB. In the model records 58 of 501 trims at ff_hot
+   point by up to 0.12 LSB. In the model records 55 of 501 trims at ff_hot
    and 8 at ss_cold end one code off the nearest, and the worst baseline
-   is still 7.3 fF against 20 fF.
+   is still 7.4 fF against 20 fF.
 
 Planted model and logic faults
    The model fault leaves one unit out of the 32-unit bit. The model takes

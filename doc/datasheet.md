@@ -78,7 +78,7 @@ The trim logic, module ridcav_trim, is synthesised into the digital part of the 
 | VR1 | | 0.35 | | V |
 | VR2 | | 1.25 | | V |
 | VR1, VR2 above VDD at any time | | | 0.3 | V |
-| CLK frequency | | 2 | | MHz |
+| CLK frequency | | 2 | 4 | MHz |
 | Sensor rest capacitance | 100 | | 600 | fF |
 | Sensor change above rest (full scale) | | | 1040 | fF |
 | Sensor lead, each side | | 200 ohm, 0.5 pF | | |
@@ -92,7 +92,7 @@ sampling capacitor is reset to VR1 in phase 1 and connected to VOUT in phase 2.
 
 | Parameter | Min | Typ | Max | Unit | Note |
 |---|---|---|---|---|---|
-| CLK period | | 500 | | ns | 4 MS/s is a stretch goal and is not met at every corner |
+| CLK period | 250 | 500 | | ns | 50% duty; 250 ns is the 4 MS/s mode |
 | CLK rising to the end of phase 2 (CF switch opens) | 4.5 | | 9.4 | ns | the same delay on CLK falling, so phase 2 keeps 240 to 246 ns |
 | VOUT valid | | | | | at CLK rising |
 | VOUT hold after CLK rising (50%), within 0.1% of the span | 2 | | | ns | 4.6 ns or more in simulation |
@@ -114,33 +114,14 @@ One conversion, as the ADC sees it:
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, `bash .ci/run` in a fresh clone of commit 3586625 on
-2026-12-23, which ended in SIGNOFF PASS. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
+Every figure below comes from one sign-off run, RUN_NAME. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Min and max cover the three
 corners, the row's conditions and, where marked, 16 fixed-seed mismatch samples at each corner. Typ is
 the worst value at tt. The view says what was simulated: "extracted" is the drawn core from its layout
 (capacitance only), and "mixed" is the drawn core extracted with the trim array and the comparator
 from their schematics.
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
-|---|---|---|---|---|---|---|---|
-| Output span for 1040 fF | rests 100 and 600 fF | 0.705 | 0.800 | 0.913 | V | 0.66 to 0.94 (0.792 to 0.808 at tt) | mixed |
-| Nonlinearity, end-point line | 11 points over the full change | 0.0048 | 0.0064 | 0.0098 | % FS | 0.5 | mixed |
-| Settling error, full-scale step, 2 MS/s | rests 100 and 600 fF | 0.0003 | 0.0008 | 0.0020 | % FS | 0.1 | mixed |
-| Settling error, full-scale step, 4 MS/s | rests 100 and 600 fF | 0.0048 | 0.063 | 0.32 | % FS | 0.1 (stretch, missed at ss_cold) | mixed |
-| Baseline error after trim, referred to Cx | rests 100, 315 and 600 fF, 16 samples | 0.88 | 2.98 | 8.90 | fF | 20 | mixed |
-| Input-referred noise, estimate from .noise | Cx 100 and 1640 fF | 0.59 | 0.82 | 0.91 | fF rms | 0.25 (stretch, missed) | mixed |
-| Supply power | 2 MS/s, mid-scale Cx, tt | | 0.719 | | mW | 1.1 | mixed |
-| Bias start-up after a 10 us supply ramp | | 0 | 0 | 0 | us | 2 | mixed |
-| Op-amp DC gain | VOUT 0.35 and 1.29 V | 64.9 | 69.1 | 70.4 | dB | 60 | extracted |
-| Loop-gain phase margin in the converter | each phase, Cx 100 and 1640 fF, code 0 and 63 | 70.6 | 75.5 | 96.4 | deg | 55 | mixed |
-| VOUT hold after CLK rising | both ends of the output range, and the supply and temperature ends | 4.6 | 5.8 | 9.0 | ns | 2 | mixed |
-| Phase non-overlap | 16 samples, and the supply and temperature ends | 3.3 | 4.1 | 6.6 | ns | 1.5 | mixed |
-| Comparator offset | 16 samples | 0.24 | 1.75 | 3.24 | mV | 6 | mixed |
-| Comparator decision after CLK rising | overdrive below 0.5 mV, 16 samples | 0.62 | 0.86 | 1.25 | ns | 50 | mixed |
-| CF switch on-resistance | worst over VOUT 0.34 to 1.29 V | 128 | 196 | 536 | ohm | 2000 | extracted |
-| Stored code residue | 600 fF rest, code on code_static after reset | 0.12 | 0.12 | 0.13 | LSB | 0.65 | mixed |
-| Model against transistors | Cx sweep at rests 100 and 600 fF, tt | | 0.014 | | % FS | 0.25 | model against mixed |
+ELECTRICAL_TABLE
 
 The trim logic, in the same run: its self-checking testbench around the model found no failure in 200
 checks, and the reset test found no unknown output on the RTL or the synthesised gates. Through the
@@ -157,7 +138,7 @@ VDD. With VR2 up and VDD still low, those diffusions forward-bias into the n-wel
 through them.
 
 The case was simulated with VR2 at 1.25 V from the start and VDD and VR1 ramped over 10 us (`make
-vr2-first` on commit 1782fb9, core extracted). VR2 drew a peak of 2.4 mA at ss_cold, 2.8 mA at tt and
+vr2-first` on commit e3706a2, core extracted). VR2 drew a peak of 2.4 mA at ss_cold, 2.8 mA at tt and
 3.5 mA at ff_hot through its 100 ohm source, and VDD was back-fed by the same current. Once VDD was up
 the VR2 current fell below 1 nA and conversions were normal. The simulation says nothing about
 latch-up or the stress on the junctions, so the rule stands and the case is listed as open below.
@@ -202,26 +183,26 @@ blocks at the same corner (the model bench): conversions at codes 0 and 32, a 10
 conversion with TRIM high give CF, the CR unit, the half unit and the offset referred to Cx, the op-amp
 bench gives A and GBW, and the comparator bench gives its offset and delay.
 
-The model bench's parameters at the three corners, from the runs of `make records` on commit 1782fb9
+The model bench's parameters at the three corners, from the runs of `make records` on commit e3706a2
 (2026-12-23, core extracted), and the model against the transistors over the Cx sweep at both rests:
 
 | Parameter | ss_cold | tt | ff_hot | Unit |
 |---|---|---|---|---|
-| CF | 1326.5 | 1169.0 | 1023.5 | fF |
-| CR unit | 14.445 | 12.005 | 9.871 | fF |
-| Half unit | 7.747 | 6.117 | 4.638 | fF |
-| Offset referred to Cx | 8.44 | 10.79 | 13.17 | fF |
-| Op-amp DC gain, VOUT 0.35 V / 1.29 V | 70.4 / 70.1 | 69.1 / 70.2 | 64.9 / 67.5 | dB |
-| Op-amp unity-gain frequency, phase 2 load | 41.2 | 53.6 | 65.1 | MHz |
+| CF | 1326.6 | 1169.0 | 1023.3 | fF |
+| CR unit | 14.445 | 12.006 | 9.871 | fF |
+| Half unit | 7.818 | 6.178 | 4.683 | fF |
+| Offset referred to Cx | 8.50 | 10.97 | 13.81 | fF |
+| Op-amp DC gain, VOUT 0.35 V / 1.29 V | 70.6 / 70.3 | 68.9 / 69.9 | 63.1 / 65.8 | dB |
+| Op-amp unity-gain frequency, bench load | 81.7 | 101.7 | 92.3 | MHz |
 | Comparator offset, no mismatch | 0.25 | 0.25 | 0.74 | mV |
 | Comparator decision after CLK rising | 1.19 | 0.80 | 0.66 | ns |
-| Model against transistors, largest difference | 0.0044 | 0.0140 | 0.0563 | % FS |
+| Model against transistors, largest difference | 0.0050 | 0.0140 | 0.0715 | % FS |
 
 The specification's row holds the model within 0.25% of full scale at tt. The other SNS capacitance
 (600 fF, mostly the sensor lead) is a fixed estimate, because it only enters the loop-gain and settling
 terms. The model records, written by `make records`, hold nonlinearity in 1 fF steps and a trim
 at every rest from 100 to 600 fF at each corner's parameters, all within the specification's limits
-(worst baseline 7.3 fF at ss_cold).
+(worst baseline 7.4 fF at ss_cold).
 
 ## Curves
 
@@ -237,7 +218,7 @@ gives. The span follows CF's absolute value, which moves with the MIM corner (0.
 ![Settling after a full-scale step](curve_settling.png)
 
 A full-scale step of Cx at 2 MS/s with a 600 fF rest. The step is applied in phase 1, and VOUT settles
-through phase 2 to within 0.002% of full scale by the ADC's sample.
+through phase 2 to within 0.003% of full scale by the ADC's sample.
 
 ![Loop gain in each phase](curve_loop_gain.png)
 
