@@ -9,8 +9,8 @@ feedback capacitor CF, so that at the end of phase 2
     VOUT = VR1 + (Cx - CR) / CF x (VR2 - VR1)
 
 with no offset term. CR is a 6-bit binary-weighted MIM array that an on-chip successive-approximation
-search sets once in production, so that the full 0.8 V span is left for the signal. The datasheet
-(doc/datasheet.md) is written for the integrator: pins, timing, characteristics over the corners, the
+search sets once in production, so that the full 0.8 V span is left for the signal. The Ridcav
+datasheet in doc/ is written for the integrator: pins, timing, characteristics over the corners, the
 power-up rule and the tester's trim procedure. A real-number SystemVerilog model of the converter
 (rtl/ridcav_model.sv) serves system simulation.
 
@@ -31,45 +31,42 @@ stay schematic or RTL.
 
 ## Results
 
-Every figure below comes from one run of `make test` in a fresh clone of commit fdc45e0 on
-2026-12-23 (`bash .ci/run`, which runs `signoff run` on signoff/ridcav_core.toml and then on
-signoff/ridcav.toml). ridcav_core ended in SIGNOFF PASS. ridcav ended in SIGNOFF FAIL: every row was met or is
-on signoff/pending, and the one failing item was the planted start-up fault, which had no build step to
-remake the layout that its patch changes. Commit 49e8679 adds it, and `bash .ci/run` on that commit in a
-fresh clone ended in SIGNOFF PASS for ridcav_core and SIGNOFF OPEN for ridcav (the fault caught, every
-failure on signoff/pending) in 19 min. The drawn core is simulated from its extracted
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit e8cb6d6 on 2026-12-23, with ../shared beside it and an empty HOME. It runs `make test`: the unit tests, then
+`signoff run` on signoff/ridcav_core.toml and on signoff/ridcav.toml. Both ended in SIGNOFF PASS, with
+the four planted faults caught, in 23 min 57 s on 8 cores. The drawn core is simulated from its extracted
 netlists (capacitance only) in every row. View "extracted" means that every block of the bench is
 drawn; "mixed" means that the bench also holds the trim array or the comparator, which are simulated
-from their schematics with junction areas, as are the estimated wires between blocks. Each corner
-column holds the worst value of the row at that corner over its conditions and, where the row has
-them, its 16 fixed-seed mismatch samples. The tables were written by `make results`
-(scripts/results_table.py) from that run's values.
+from their schematics with junction areas, as are the estimated wires between blocks. The model row
+compares the real-number model with the mixed view; the logic rows run the RTL and its synthesised gates
+in Icarus, and the flow rows read the routed block. Each corner column holds the worst value of the row
+at that corner over its conditions and, where the row has them, its 16 fixed-seed mismatch samples. The
+tables were written by `make results` (scripts/results_table.py) from that run's values.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Worst at | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| settling_error | settle.error_pct_fs | <= 0.1 % FS | 0.0007503 | 0.0002837 | 0.002027 | ff_hot rate=2meg rest=100f | mixed | met |
-| opamp_dc_gain | opamp.gain_db | >= 60 dB | 69.12 | 70.1 | 64.93 | ff_hot | extracted | met |
-| phase_margin | loop.pm_deg | >= 55 deg | 75.52 | 78.45 | 70.63 | ff_hot code=0 cx=1640f phase=1 | mixed | met |
-| baseline_error | trim.baseline_error_ff | <= 20 fF | 2.978 | 8.895 | 7.301 | ss_cold rest=315f sample 12 | mixed | met |
-| nonlinearity | transfer.inl_pct_fs | <= 0.5 % FS | 0.006439 | 0.005264 | 0.009816 | ff_hot rest=100f | mixed | met |
+| settling_error | settle.error_pct_fs | <= 0.1 % FS | 0.0003377 | 0.0005675 | 0.002302 | ff_hot rate=2meg rest=600f | mixed | met |
+| opamp_dc_gain | opamp.gain_db | >= 60 dB | 68.85 | 70.29 | 63.13 | ff_hot | extracted | met |
+| phase_margin | loop.pm_deg | >= 55 deg | 72.96 | 76.63 | 69.59 | ff_hot code=0 cx=1640f phase=1 | mixed | met |
+| baseline_error | trim.baseline_error_ff | <= 20 fF | 3.12 | 8.663 | 6.65 | ss_cold rest=315f sample 13 | mixed | met |
+| nonlinearity | transfer.inl_pct_fs | <= 0.5 % FS | 0.006805 | 0.00507 | 0.0152 | ff_hot rest=100f | mixed | met |
 | startup_time | startup.settle_us | <= 2 us | 0 | 0 | 0 | tt | mixed | met |
-| supply_power | power.supply_mw | <= 1.1 mW | 0.7187 |  |  | tt | mixed | met |
-| model_error | model.error_pct_fs | <= 0.25 % FS |  |  |  |  |  | not measured |
-| span_typical | transfer.span_v | >= 0.792 and <= 0.808 V | 0.7997 |  |  | tt rest=600f | mixed | met |
-| span | transfer.span_v | >= 0.66 and <= 0.94 V | 0.7997 | 0.7048 | 0.9128 | ff_hot rest=100f | mixed | met |
-| trim_logic_bench | logic.failures | <= 0 |  |  |  |  |  | not measured |
-| trim_logic_reset | logic.unknown_outputs | <= 0 |  |  |  |  |  | not measured |
-| trim_flow_violations | flow.violations | <= 0 |  |  |  |  |  | not measured |
-| trim_flow_setup_slack | flow.setup_slack_ns | >= 0 ns |  |  |  |  |  | not measured |
-| trim_flow_hold_slack | flow.hold_slack_ns | >= 0 ns |  |  |  |  |  | not measured |
-| input_noise | noise.input_ff_rms | <= 0.25 fF rms | 0.8206 | 0.7668 | 0.9069 | ff_hot | mixed | missed (stretch) |
-| settling_error_4msps | settle.error_pct_fs | <= 0.1 % FS | 0.0634 | 0.3212 | 0.01556 | ss_cold rate=4meg rest=600f | mixed | missed (stretch) |
+| supply_power | power.supply_mw | <= 1.1 mW | 0.8213 |  |  | tt | mixed | met |
+| model_error | model.error_pct_fs | <= 0.25 % FS | 0.01399 |  |  | tt | model against mixed | met |
+| span_typical | transfer.span_v | >= 0.792 and <= 0.808 V | 0.7996 |  |  | tt rest=600f | mixed | met |
+| span | transfer.span_v | >= 0.66 and <= 0.94 V | 0.7996 | 0.7049 | 0.9124 | ff_hot rest=100f | mixed | met |
+| trim_logic_bench | logic.failures | <= 0 | 0 |  |  | tt | RTL and gates | met |
+| trim_logic_reset | logic.unknown_outputs | <= 0 | 0 |  |  | tt | RTL and gates | met |
+| trim_flow_violations | flow.violations | <= 0 | 0 |  |  | tt | routed gates | met |
+| trim_flow_setup_slack | flow.setup_slack_ns | >= 0 ns | 25.92 |  |  | tt | routed gates | met |
+| trim_flow_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.2589 |  |  | tt | routed gates | met |
+| input_noise | noise.input_ff_rms | <= 0.25 fF rms | 0.825 | 0.7523 | 1.031 | ff_hot | mixed | missed (stretch) |
+| settling_error_4msps | settle.error_pct_fs | <= 0.1 % FS | 0.004627 | 0.03093 | 0.002631 | ss_cold rate=4meg rest=600f | mixed | met (stretch) |
 | cf_switch_ron | cfswitch.ron_max_ohm | <= 2000 ohm | 196.2 | 535.9 | 128.1 | ss_cold | extracted | met |
-| startup_injector | startup.injector_pct | <= 1 % | 3.273e-05 | 3.31e-05 | 0.0006455 | ff_hot | mixed | met |
+| startup_injector | startup.injector_pct | <= 1 % | 3.485e-05 | 3.595e-05 | 0.0006441 | ff_hot | mixed | met |
 | trim_rounding | trim.code_error | <= 0 | 0 | 0 | 0 | tt rest_lsb=31.9 | mixed | met |
-| stored_code | trim.residue_lsb | <= 0.65 LSB | 0.1211 | 0.1269 | 0.1205 | ss_cold stored_rest=600f | mixed | met |
-| vout_hold | hold.hold_ns | >= 2 ns | 5.999 | 8.998 | 4.599 | ff_hot | mixed | met |
-| vout_hold_extremes | hold.hold_ns | >= 2 ns | 5.795 | 7.163 | 4.599 | ff_hot temp=85 vdd=1.98 | mixed | met |
+| stored_code | trim.residue_lsb | <= 0.65 LSB | 0.1073 | 0.1305 | 0.1834 | ff_hot stored_rest=600f | mixed | met |
+| vout_hold | hold.hold_ns | >= 2 ns | 6 | 8.995 | 4.6 | ff_hot | mixed | met |
+| vout_hold_extremes | hold.hold_ns | >= 2 ns | 5.796 | 7.161 | 4.6 | ff_hot temp=85 vdd=1.98 | mixed | met |
 | phase_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.514 | 6.025 | 4.139 | ff_hot sample 8 | mixed | met |
 | phase_nonoverlap_extremes | phases.nonoverlap_ns | >= 1.5 ns | 4.103 | 5.008 | 3.333 | ff_hot temp=-20 vdd=1.98 | mixed | met |
 | reset_lead | phases.lead_ns | >= 0.5 ns | 1.74 | 2.399 | 1.426 | ff_hot sample 2 | mixed | met |
@@ -78,9 +75,11 @@ them, its 16 fixed-seed mismatch samples. The tables were written by `make resul
 | comparator_decision | comparator.decision_ns | <= 50 ns | 0.86 | 1.247 | 0.7 | ss_cold sample 2 | mixed | met |
 | bias_startup | bias_startup.settle_us | <= 2 us | 0 | 0 | 0 | tt sample 1 | extracted | met |
 
-The rows trim_logic_*, trim_flow_* and model_error have no bench yet and stand in signoff/pending, as do
-the two stretch rows that are missed. Rows from cf_switch_ron down are the project's own. Noise is an
-estimate from .noise in each phase, because ngspice has no periodic noise analysis.
+Rows from cf_switch_ron down are the project's own. The one row missed is the stretch row input_noise,
+which gates nothing and stands in signoff/pending with its attempts. Noise is an estimate from .noise
+in each phase, because ngspice has no periodic noise analysis. The records too long for CI (linearity
+in 1 fF steps and a trim at every rest from 100 to 600 fF, at each corner's parameters) run on the
+model and are kept in the Model records, written by `make records`. All of them are met.
 
 The drawn core has its own configuration, signoff/ridcav_core.toml, with one row on each block alone.
 The same run gave DRC with no error (KLayout's deck and Magic's rules), an LVS match for all three cells
@@ -88,7 +87,7 @@ and these rows:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Worst at | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_opamp_gain | opamp.gain_db | >= 60 dB | 69.12 | 70.1 | 64.93 | ff_hot | extracted | met |
+| core_opamp_gain | opamp.gain_db | >= 60 dB | 68.85 | 70.29 | 63.13 | ff_hot | extracted | met |
 | core_bias_startup | bias_startup.settle_us | <= 2 us | 0 | 0 | 0 | tt | extracted | met |
 | core_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.639 | 6.247 | 4.224 | ff_hot | extracted | met |
 
@@ -111,27 +110,31 @@ design notes).
 
 ## CI time
 
-The run took 17 min 11 s on 8 cores and 132 CPU minutes in all (user time of `bash .ci/run`). By bench
-(`make results`, scripts/cpu_time.py), the trim command gives the CPU time of its simulations and a deck
-gives the span from its deck file to the end of its log, which is close to CPU time because every
-ngspice run has one thread and no more runs than cores were started:
+The run took 23 min 57 s on 8 cores. The rows of signoff/ridcav.toml took 158 CPU minutes, and the
+planted faults and the core's configuration come on top. By bench (`make results`,
+scripts/cpu_time.py), a command bench gives the CPU time of its simulations or tools
+and a deck gives the span from its deck file to the end of its log, which is close to CPU time because
+every ngspice run has one thread and no more runs than cores were started:
 
 | Bench | Rows | Runs | Time (s) |
 |---|---|---|---|
-| bias_startup | bias_startup | 48 | 21 |
+| bias_startup | bias_startup | 48 | 20 |
 | cfswitch | cf_switch_ron | 3 | 9 |
-| comparator | comparator_offset, comparator_decision | 48 | 264 |
-| hold | vout_hold, vout_hold_extremes | 15 | 410 |
-| loop | phase_margin | 24 | 256 |
-| noise | input_noise | 3 | 103 |
-| opamp | opamp_dc_gain | 3 | 3 |
-| phases | phase_nonoverlap, phase_nonoverlap_extremes, reset_lead, reset_lead_extremes | 60 | 260 |
-| power | supply_power | 1 | 34 |
-| settle | settling_error, settling_error_4msps | 12 | 601 |
-| startup | startup_time, startup_injector | 3 | 184 |
-| transfer | nonlinearity, span_typical, span | 6 | 572 |
-| trim | baseline_error, trim_rounding, stored_code | 156 | 5223 |
-| all | | 382 | 7939 |
+| comparator | comparator_offset, comparator_decision | 48 | 265 |
+| flow | trim_flow_violations, trim_flow_setup_slack, trim_flow_hold_slack | 1 | 75 |
+| hold | vout_hold, vout_hold_extremes | 15 | 482 |
+| logic | trim_logic_bench, trim_logic_reset | 1 | 8 |
+| loop | phase_margin | 24 | 305 |
+| model | model_error | 1 | 245 |
+| noise | input_noise | 3 | 131 |
+| opamp | opamp_dc_gain | 3 | 4 |
+| phases | phase_nonoverlap, phase_nonoverlap_extremes, reset_lead, reset_lead_extremes | 60 | 280 |
+| power | supply_power | 1 | 42 |
+| settle | settling_error, settling_error_4msps | 12 | 706 |
+| startup | startup_time, startup_injector | 3 | 206 |
+| transfer | nonlinearity, span_typical, span | 6 | 619 |
+| trim | baseline_error, trim_rounding, stored_code | 156 | 6078 |
+| all | | 385 | 9475 |
 
 ## Ports
 
@@ -155,8 +158,9 @@ stored.
 
 ## Timing
 
-The phases follow CLK through a delay of 3.6 to 6.8 ns over the corners, on both edges alike, so phase 2
-keeps its length (244 to 247 ns at 2 MS/s). VOUT is therefore held after CLK rises: it stays within 0.1%
+The phases follow CLK through a delay of 4.5 to 9.4 ns over the corners, mismatch and the supply and
+temperature ends (phases bench of the run above), on both edges alike, so phase 2 keeps its length (240
+to 246 ns at 2 MS/s). VOUT is therefore held after CLK rises: it stays within 0.1%
 of the span for at least 4.6 ns after CLK's 50% point in the run above (rows vout_hold, against 2 ns).
 The ADC's sampling switch should open within 2 ns of CLK's 50% point; the benches open it 1 ns after.
 The comparator decides on CLK rising itself, while VOUT is held. CODE may change at CLK falling, because

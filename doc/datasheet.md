@@ -114,14 +114,32 @@ One conversion, as the ADC sees it:
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, RUN_NAME. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
+Every figure below comes from one sign-off run, `bash .ci/run` in a fresh clone of commit e8cb6d6 on 2026-12-23, with ../shared beside it and an empty HOME, which ended in SIGNOFF PASS. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Min and max cover the three
 corners, the row's conditions and, where marked, 16 fixed-seed mismatch samples at each corner. Typ is
 the worst value at tt. The view says what was simulated: "extracted" is the drawn core from its layout
 (capacitance only), and "mixed" is the drawn core extracted with the trim array and the comparator
 from their schematics.
 
-ELECTRICAL_TABLE
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
+|---|---|---|---|---|---|---|---|
+| Output span for 1040 fF | rests 100 and 600 fF | 0.7049 | 0.7996 | 0.9124 | V | >= 0.66 and <= 0.94 | mixed |
+| Nonlinearity, end-point line | 11 points over the full change | 0.004973 | 0.006805 | 0.0152 | % FS | <= 0.5 | mixed |
+| Settling error, full-scale step, 2 MS/s | rests 100 and 600 fF | 0.0001419 | 0.0003377 | 0.002302 | % FS | <= 0.1 | mixed |
+| Settling error, full-scale step, 4 MS/s | rests 100 and 600 fF | 0.0008768 | 0.004627 | 0.03093 | % FS | <= 0.1 (stretch) | mixed |
+| Baseline error after trim, referred to Cx | rests 100, 315 and 600 fF, 16 samples | 0.9838 | 3.12 | 8.663 | fF | <= 20 | mixed |
+| Input-referred noise, estimate from .noise | Cx 100 and 1640 fF | 0.5886 | 0.825 | 1.031 | fF rms | <= 0.25 (stretch) | mixed |
+| Supply power | 2 MS/s, mid-scale Cx, tt only | 0.8213 | 0.8213 | 0.8213 | mW | <= 1.1 | mixed |
+| Bias start-up after a 10 us supply ramp |  | 0 | 0 | 0 | us | <= 2 | mixed |
+| Op-amp DC gain | VOUT 0.35 and 1.29 V | 63.13 | 68.85 | 70.59 | dB | >= 60 | extracted |
+| Loop-gain phase margin in the converter | each phase, Cx 100 and 1640 fF, code 0 and 63 | 69.59 | 72.96 | 99.79 | deg | >= 55 | mixed |
+| VOUT hold after CLK rising | both ends of the output range, supply and temperature ends | 4.6 | 5.796 | 8.995 | ns | >= 2 | mixed |
+| Phase non-overlap | 16 samples, supply and temperature ends | 3.333 | 4.103 | 6.579 | ns | >= 1.5 | mixed |
+| Comparator offset | 16 samples | 0.242 | 1.753 | 3.241 | mV | <= 6 | mixed |
+| Comparator decision after CLK rising | overdrive below 0.5 mV, 16 samples | 0.62 | 0.86 | 1.247 | ns | <= 50 | mixed |
+| CF switch on-resistance | worst over VOUT 0.34 to 1.29 V | 128.1 | 196.2 | 535.9 | ohm | <= 2000 | extracted |
+| Stored code residue | 600 fF rest, code on code_static after reset | 0.1073 | 0.1073 | 0.1834 | LSB | <= 0.65 | mixed |
+| Model against transistors | Cx sweep at rests 100 and 600 fF, tt only | 0.01399 | 0.01399 | 0.01399 | % FS | <= 0.25 | model against mixed |
 
 The trim logic, in the same run: its self-checking testbench around the model found no failure in 200
 checks, and the reset test found no unknown output on the RTL or the synthesised gates. Through the
