@@ -3,8 +3,9 @@
 
 A command bench prints the CPU time of its simulations (simulator_cpu_s), or of the tools
 that it runs (tool_cpu_s, the flow). A deck prints none, because ngspice's own counters
-restart at every reset, so its time is the span from the deck's file to the end of its log. Every ngspice run has one thread, so on a machine
-that runs no more decks than it has cores the span is close to the CPU time."""
+restart at every reset, so its time is the span from the deck's file to the end of its log.
+Every ngspice run has one thread, so on a machine that runs no more decks than it has cores
+the span is close to the CPU time."""
 
 import argparse
 import re
