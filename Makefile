@@ -23,14 +23,14 @@ $(BUILD)/rtl/ridcav_trim_synth.v: rtl/ridcav_trim.sv
 	mkdir -p $(@D)
 	yosys -q -p "read_slang $<; synth -top ridcav_trim; check -assert; write_verilog -noattr $@"
 
-# the drawn core, from the kit's device generators
+# the drawn core, one script a block on the shared module
 LAYOUT := $(BUILD)/gds/ridcav_bias.gds $(BUILD)/gds/ridcav_opamp.gds $(BUILD)/gds/ridcav_switches.gds
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 layout: $(LAYOUT)
 
-$(LAYOUT) &: layout/ridcav_core.py
-	$(PYTHON_KLAYOUT) layout/ridcav_core.py --out $(BUILD)/gds
+$(BUILD)/gds/%.gds: layout/%.py layout/ridcav_layout.py
+	$(PYTHON_KLAYOUT) $< --out $(BUILD)/gds
 
 # one trim at typical, then the transfer over the Cx range
 VENV := $(BUILD)/venv

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of the drawn core for the README: the three cells side by side, from build/gds."""
+"""Picture of the drawn core for the README: its cells side by side, from build/gds."""
 
 import argparse
 import os
@@ -9,7 +9,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["ridcav_bias", "ridcav_opamp", "ridcav_switches"]
+# one cell for each block script beside the shared module
+CELLS = sorted(path.stem for path in (ROOT / "layout").glob("ridcav_*.py") if path.stem != "ridcav_layout")
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 GAP_UM = 10.0
 
