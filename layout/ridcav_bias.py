@@ -14,7 +14,7 @@ DEVICES = {
     "xm7": ("nfet_01v8_lvt", {"w": 1, "l": 1, "nf": 1, "guard": 0, "botc": 0}),
     "xm8": ("nfet_01v8", {"w": 0.42, "l": 8, "nf": 1}),
     "xm9": ("pfet_01v8_lvt", {"w": 0.42, "l": 1, "nf": 1, "guard": 0, "topc": 0}),
-    "xr1": ("res_high_po_0p35", {"l": 9}),
+    "xr1": ("res_generic_nd", {"w": 0.5, "l": 22}),
 }
 
 # half widths of the generated diffusions
@@ -26,7 +26,10 @@ N7 = 0.79      # xm7
 P6 = 0.935     # xm6
 P9 = 0.79      # xm9
 M8 = 4.925     # xm8 with its guard ring, half length
-R1 = 7.355     # xr1 with its guard ring, half length
+M8_TOP = 1.08  # xm8 centre to the top of its guard ring
+R1 = 0.985     # xr1 halves across their guard ring and implant, half height
+R1_PAD = 11.27 # xr1 centre to each end contact
+R1_SHIFT = 2.5 # xr1b sits this far east of xr1a, so no two end contacts share a column
 
 GAP = 0.4         # diffusion gap between islands of a row
 MARGIN = 0.6      # diffusion to inner edge of a guard ring
@@ -86,15 +89,18 @@ def draw_bias(layout, scratch):
           p_ring[2] + RING + 0.3, p_ring[3] + RING + 0.3)
     vdd_y = p_ring[3] + RING / 2
 
-    # resistor and xm8 below the NMOS ring
-    # The degeneration end of xr1 lies under the inner source of the left xm2 pair.
-    y_r = n_ring[1] - RING - 0.45 - 0.825
-    x_r = 4.5
-    r1 = s.place(dev["xr1"], x_r, y_r, 90)
-    x_m8 = x_r - R1 - 0.4 - M8
-    y_m8 = n_ring[1] - RING - 0.45 - 1.08
+    # resistor halves and xm8 below the NMOS ring
+    # The implants of the rows stand 0.45 um apart, so no narrow slot is left between them.
+    y_ra = n_ring[1] - RING - 0.125 - 0.45 - R1
+    y_rb = y_ra - 2 * R1 - 0.45
+    x_ra = -1.0
+    x_rb = x_ra + R1_SHIFT
+    ra = s.place(dev["xr1"], x_ra, y_ra, 90)
+    rb = s.place(dev["xr1"], x_rb, y_rb, 90)
+    x_m8 = -8.18
+    y_m8 = y_rb - R1 - 0.45 - M8_TOP
     m8 = s.place(dev["xm8"], x_m8, y_m8)
-    s.box("psdm", x_m8 - M8, y_m8 + 1.08, x_r + R1, n_ring[1] - RING)
+    s.box("psdm", x_m8 - M8, y_m8 + M8_TOP, x_m8 + M8, y_rb - R1)
 
     # NMOS gates: one VBN bar over the active fingers
     gy = terminals(s, m1)[1][0].y
@@ -139,14 +145,15 @@ def draw_bias(layout, scratch):
     start_gate = (gates[0].x, gates[0].y)
     s.via(*start_gate, "met1", "met3")
 
-    # resistor: degeneration straight down from the inner xm2 source
-    r_terms = sorted(box for box in s.shapes(r1, "met1"))
+    # resistor: degeneration to the west end of xr1a, fold on the east ends, xr1b's west end to VSS
     deg_x = terminals(s, bbl)[0][2].x
-    s.cut("via1", deg_x, y_r)
-    s.wire("met2", [(deg_x, deg_y), (deg_x, y_r)], TRACK)
-    vss_r = snap((r_terms[1][0] + r_terms[1][2]) / 2)
-    s.wire("met1", [(vss_r, y_r), (vss_r, vss_y)], 0.3)
-    s.cut("mcon", vss_r, y_r + 0.74)          # ties the resistor guard ring
+    s.wire("met2", [(deg_x, deg_y), (deg_x, y_ra), (x_ra - R1_PAD, y_ra)], TRACK)
+    s.cut("via1", x_ra - R1_PAD, y_ra)
+    s.wire("met1", [(x_ra + R1_PAD, y_ra), (x_ra + R1_PAD, y_rb), (x_rb + R1_PAD, y_rb)], 0.3)
+    vss_r = x_rb - R1_PAD
+    s.wire("met1", [(vss_r, y_rb), (vss_r, vss_y)], 0.3)
+    for y in (y_ra + 0.775, y_ra - 0.775, y_rb + 0.775):   # ties the resistor guard rings
+        s.cut("mcon", vss_r, y)
 
     # xm8: source to VSS, gate to VBN, drain to start
     strips, gates, _ = terminals(s, m8)
