@@ -32,6 +32,37 @@ A pull-up from VDD kicked the core on
    disconnected. The pull-up now comes from the mirror gate through a narrow
    low-Vt device, and its leakage is under 1 nA.
 
+Supply power 1.3 mW at ff_hot
+   The constant-gm current goes as 1/(mu R^2). On res_high_po the reference
+   branch carried 6.0 uA at ss_cold, 8.0 uA at tt and 11.2 uA at ff_hot on
+   the schematic, because the mobility falls with temperature and the
+   resistor's corner moves the same way as the transistors'. The power bench
+   read 0.53, 0.82 and 1.30 mW (1.33 mW on the extracted core at ff_hot),
+   over the 1.1 mW that a battery budget needs at every corner. Three sizes
+   were tried on the schematic with the degeneration on n+ diffusion
+   (res_generic_nd), whose +1.4e-3/K coefficient works against the
+   mobility:
+
+   ============================  ===========================  ==================
+   Degeneration                  Reference branch (uA)        Power (mW)
+                                 ss_cold / tt / ff_hot        ss_cold / tt / ff_hot
+   ============================  ===========================  ==================
+   1 um wide, 70 um long         8.8 / 10.6 / 12.7            0.80 / 1.08 / 1.45
+   0.5 um wide, 42 um long       7.3 / 8.2 / 9.1              0.66 / 0.84 / 1.05
+   0.5 um wide, 44 um long       6.8 / 7.6 / 8.4              0.62 / 0.78 / 0.98
+   ============================  ===========================  ==================
+
+   The narrow resistor spreads less (1.24 to 1 against 1.43 to 1), because
+   the diffusion's width bias follows the transistor corner. A 0.5 um wide
+   44 um resistor reads 11.2 kohm at ff, 10.2 kohm at tt and 9.4 kohm at ss
+   (typical resistor corner, 27 C), which cancels part of the transistors'
+   spread. We took 44 um, drawn as two 22 um halves so that the bias keeps
+   its width. At the five crossings the schematic draws at most 0.84 mW
+   (ss_cold with low passives). The ss_cold tail rose from 109 to 127 uA, so
+   4 MS/s settling there improved to 0.012% on the schematic, and the
+   op-amp gain at ff_hot rose to 65.4 dB. With the bias extracted the power
+   bench reads 0.61 to 1.00 mW over the three corners.
+
 Op-amp
 ------
 

@@ -91,7 +91,7 @@ DATASHEET = [
     ("Settling error, full-scale step, 4 MS/s", "rests 100 and 600 fF", ["settling_error_4msps"]),
     ("Baseline error after trim, referred to Cx", "rests 100, 315 and 600 fF, 16 samples", ["baseline_error"]),
     ("Input-referred noise, estimate from .noise", "Cx 100 and 1640 fF", ["input_noise"]),
-    ("Supply power", "2 MS/s, mid-scale Cx, tt only", ["supply_power"]),
+    ("Supply power", "2 MS/s, mid-scale Cx", ["supply_power_corners"]),
     ("Bias start-up after a 10 us supply ramp", "", ["startup_time"]),
     ("Op-amp DC gain", "VOUT 0.35 and 1.29 V", ["opamp_dc_gain"]),
     ("Loop-gain phase margin in the converter", "each phase, Cx 100 and 1640 fF, code 0 and 63", ["phase_margin"]),
