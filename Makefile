@@ -97,11 +97,14 @@ flow:
 	$(PYTHON) benches/flow.py --out $(BUILD)/flow
 
 # records too long for the transistors, on the model with each corner's parameters
-# from the model bench; the table goes to doc/model_records.rst
+# from the model bench; the table goes to doc/model_records.rst, and the logic bench's
+# corner cases to benches/logic_corners.svh
+RECORDS_RUN = make records on commit $$(git rev-parse --short HEAD) ($$(date -u +%Y-%m-%d))
+
 records: rtl
 	signoff sim signoff/ridcav.toml model --corner tt,ss_cold,ff_hot
-	$(PYTHON) scripts/model_records.py --work $(BUILD)/records \
-		--run "make records on commit $$(git rev-parse --short HEAD) ($$(date -u +%Y-%m-%d))"
+	$(PYTHON) scripts/model_records.py --work $(BUILD)/records --run "$(RECORDS_RUN)"
+	$(PYTHON) scripts/logic_corners.py --run "$(RECORDS_RUN)"
 
 clean:
 	rm -rf $(BUILD)

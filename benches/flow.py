@@ -102,6 +102,38 @@ def read_sta_report(text, corner):
     return tuple(slacks)
 
 
+def read_phase2(text, corner):
+    """{start, required, arrival, slack} in ns of CODE and TRIM against phase 2, from one corner's
+    report of flow/sta.tcl. Times count from the CLK falling edge before phase 2."""
+    if re.search(r"(?m)^phase2 no paths\s*$", text):
+        raise MeasureError(f"the {corner} timing report has no path to CODE or TRIM")
+    values = {}
+    for name in ("start", "required", "arrival", "slack"):
+        found = re.findall(rf"(?m)^phase2 {name} (\S+)\s*$", text)
+        if len(found) != 1:
+            raise MeasureError(f"{corner} timing report: found {len(found)} phase 2 {name} lines")
+        values[name] = number(found[0], f"{corner} phase 2 {name}")
+    # The report rounds each time to 0.1 ps.
+    if abs(values["required"] - values["arrival"] - values["slack"]) > 0.001:
+        raise MeasureError(f"{corner} phase 2 slack {values['slack']:g} is not the required time "
+                           f"{values['required']:g} less the arrival {values['arrival']:g}")
+    return values
+
+
+def worst_phase2(by_corner):
+    """Worst phase 2 slack and latest arrival over every corner, and the phase 2 start that
+    both corners assumed, from {corner: read_phase2(...)}."""
+    missing = [corner for corner in CORNERS if corner not in by_corner]
+    if missing:
+        raise MeasureError(f"no phase 2 timing at {', '.join(missing)}")
+    starts = {by_corner[corner]["start"] for corner in CORNERS}
+    if len(starts) != 1:
+        raise MeasureError(f"the corners assume different phase 2 starts: {sorted(starts)}")
+    return (min(by_corner[corner]["slack"] for corner in CORNERS),
+            max(by_corner[corner]["arrival"] for corner in CORNERS),
+            starts.pop())
+
+
 def worst_slacks(by_corner):
     """Worst setup and hold slack over every corner, from {corner: (setup, hold)}."""
     missing = [corner for corner in CORNERS if corner not in by_corner]
@@ -132,6 +164,7 @@ def read_results(out):
     figures.update(violations=drc + antenna, drc_violations=drc, antenna_violations=antenna)
 
     by_corner = {}
+    phase2 = {}
     for corner in CORNERS:
         text = read_text(reports / f"sta_{corner}.rpt")
         sdc = re.search(r"(?m)^sdc (\S+)\s*$", text)
@@ -139,11 +172,18 @@ def read_results(out):
             raise MeasureError(f"the {corner} timing report does not name its SDC")
         check_derates(read_text(Path(sdc.group(1))))
         by_corner[corner] = read_sta_report(text, corner)
+        phase2[corner] = read_phase2(text, corner)
     setup, hold = worst_slacks(by_corner)
     figures.update(setup_slack_ns=setup, hold_slack_ns=hold)
     for corner, (corner_setup, corner_hold) in by_corner.items():
         figures[f"setup_slack_{corner}_ns"] = corner_setup
         figures[f"hold_slack_{corner}_ns"] = corner_hold
+
+    slack, arrival, start = worst_phase2(phase2)
+    figures.update(phase2_slack_ns=slack, code_arrival_ns=arrival, phase2_start_ns=start)
+    for corner, values in phase2.items():
+        figures[f"phase2_slack_{corner}_ns"] = values["slack"]
+        figures[f"code_arrival_{corner}_ns"] = values["arrival"]
 
     finish = read_metrics(read_text(logs / "6_report.json"),
                           ["finish__design__instance__count__stdcell",

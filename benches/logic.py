@@ -104,9 +104,11 @@ def run_tool(command, name, run_dir):
     return log
 
 
-def simulate(top, sources, name, run_dir, libraries=()):
+def simulate(top, sources, name, run_dir, libraries=(), includes=()):
     image = f"{name}.vvp"
     command = ["iverilog", "-g2012", "-s", top, "-o", image]
+    for folder in includes:
+        command += ["-I", str(folder)]
     for library in libraries:
         command += ["-l", str(library)]
     run_tool(command + [str(source) for source in sources], f"{name}_compile", run_dir)
@@ -144,7 +146,8 @@ def main():
         raise MeasureError("give --out or set SIGNOFF_DIR")
 
     # self-checking testbench around the model
-    log = simulate("logic_tb", [ROOT / LOGIC_TB, ROOT / MODEL_RTL, ROOT / TRIM_RTL], "logic_tb", run_dir)
+    log = simulate("logic_tb", [ROOT / LOGIC_TB, ROOT / MODEL_RTL, ROOT / TRIM_RTL], "logic_tb", run_dir,
+                   includes=[ROOT / "benches"])
     logic = logic_counts(log)
     for line in failed_checks(log):
         print(line, file=sys.stderr)

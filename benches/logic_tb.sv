@@ -2,9 +2,11 @@
 
 // One converter model and one trim logic, with their own drives
 module logic_rig #(
-    parameter real CF_FF     = 1170.0,
-    parameter real UNIT_FF   = 12.0,
-    parameter real OFFSET_FF = 10.7
+    parameter real CF_FF         = 1170.0,
+    parameter real UNIT_FF       = 12.0,
+    parameter real HALF_FF       = 6.0,
+    parameter real OFFSET_FF     = 10.7,
+    parameter real CMP_OFFSET_MV = 0.0
 ) (
     input logic clk
 );
@@ -26,8 +28,8 @@ module logic_rig #(
     logic       cmp;
 
     ridcav_model #(
-        .CF_FF(CF_FF), .UNIT_FF(UNIT_FF), .HALF_FF(UNIT_FF / 2.0), .OFFSET_FF(OFFSET_FF),
-        .CMP_OFFSET_MV(0.0)
+        .CF_FF(CF_FF), .UNIT_FF(UNIT_FF), .HALF_FF(HALF_FF), .OFFSET_FF(OFFSET_FF),
+        .CMP_OFFSET_MV(CMP_OFFSET_MV)
     ) converter (
         .vdd, .vss, .vr1, .vr2, .clk, .cx_ff, .vout, .code, .trim, .cmp
     );
@@ -94,33 +96,33 @@ module logic_tb;
     localparam real PERIOD_NS = 500.0;
     localparam int  WATCHDOG_PERIODS = 5000;
 
-    // the ideal parameter set for the code boundaries, then the design's MIM corners (fF)
+    // the ideal parameter set for the code boundaries, then the corners' model runs
     localparam int IDEAL    = 0;
     localparam int TT       = 1;
     localparam int SS_COLD  = 2;
     localparam int FF_HOT   = 3;
 
-    localparam real IDEAL_CF_FF        = 1170.0;
-    localparam real IDEAL_UNIT_FF      = 12.0;
-    localparam real IDEAL_OFFSET_FF    = 0.0;
-    localparam real TT_CF_FF           = 1170.0;
-    localparam real TT_UNIT_FF         = 12.0;
-    localparam real TT_OFFSET_FF       = 10.7;
-    localparam real SS_COLD_CF_FF      = 1330.0;
-    localparam real SS_COLD_UNIT_FF    = 14.4;
-    localparam real SS_COLD_OFFSET_FF  = 13.0;
-    localparam real FF_HOT_CF_FF       = 1020.0;
-    localparam real FF_HOT_UNIT_FF     = 9.9;
-    localparam real FF_HOT_OFFSET_FF   = 8.4;
+    localparam real IDEAL_CF_FF          = 1170.0;
+    localparam real IDEAL_UNIT_FF        = 12.0;
+    localparam real IDEAL_HALF_FF        = 6.0;
+    localparam real IDEAL_OFFSET_FF      = 0.0;
+    localparam real IDEAL_CMP_OFFSET_MV  = 0.0;
+    localparam real IDEAL_CMP_OFFSET_FF  = 0.0;
+
+    `include "logic_corners.svh"
 
     logic clk = 1'b1;
     int   checks = 0;
     int   failures = 0;
 
-    logic_rig #(.CF_FF(IDEAL_CF_FF), .UNIT_FF(IDEAL_UNIT_FF), .OFFSET_FF(IDEAL_OFFSET_FF)) ideal (.clk);
-    logic_rig #(.CF_FF(TT_CF_FF), .UNIT_FF(TT_UNIT_FF), .OFFSET_FF(TT_OFFSET_FF)) tt (.clk);
-    logic_rig #(.CF_FF(SS_COLD_CF_FF), .UNIT_FF(SS_COLD_UNIT_FF), .OFFSET_FF(SS_COLD_OFFSET_FF)) ss_cold (.clk);
-    logic_rig #(.CF_FF(FF_HOT_CF_FF), .UNIT_FF(FF_HOT_UNIT_FF), .OFFSET_FF(FF_HOT_OFFSET_FF)) ff_hot (.clk);
+    logic_rig #(.CF_FF(IDEAL_CF_FF), .UNIT_FF(IDEAL_UNIT_FF), .HALF_FF(IDEAL_HALF_FF),
+                .OFFSET_FF(IDEAL_OFFSET_FF), .CMP_OFFSET_MV(IDEAL_CMP_OFFSET_MV)) ideal (.clk);
+    logic_rig #(.CF_FF(TT_CF_FF), .UNIT_FF(TT_UNIT_FF), .HALF_FF(TT_HALF_FF),
+                .OFFSET_FF(TT_OFFSET_FF), .CMP_OFFSET_MV(TT_CMP_OFFSET_MV)) tt (.clk);
+    logic_rig #(.CF_FF(SS_COLD_CF_FF), .UNIT_FF(SS_COLD_UNIT_FF), .HALF_FF(SS_COLD_HALF_FF),
+                .OFFSET_FF(SS_COLD_OFFSET_FF), .CMP_OFFSET_MV(SS_COLD_CMP_OFFSET_MV)) ss_cold (.clk);
+    logic_rig #(.CF_FF(FF_HOT_CF_FF), .UNIT_FF(FF_HOT_UNIT_FF), .HALF_FF(FF_HOT_HALF_FF),
+                .OFFSET_FF(FF_HOT_OFFSET_FF), .CMP_OFFSET_MV(FF_HOT_CMP_OFFSET_MV)) ff_hot (.clk);
 
     // phase 1 while CLK is high, from time 0
     always #(PERIOD_NS / 2.0) clk = ~clk;
@@ -165,15 +167,39 @@ module logic_tb;
         endcase
     endfunction
 
-    // rest that puts the effective Cx (rest plus offset) at a point given in LSBs
-    function automatic real rest_at(input int set, input real lsb);
-        return lsb * unit_of(set) - offset_of(set);
+    function automatic real half_of(input int set);
+        case (set)
+            TT:      return TT_HALF_FF;
+            SS_COLD: return SS_COLD_HALF_FF;
+            FF_HOT:  return FF_HOT_HALF_FF;
+            default: return IDEAL_HALF_FF;
+        endcase
     endfunction
 
-    // the code nearest to the effective Cx, clipped to the array
-    function automatic logic [5:0] nearest(input int set, input real rest);
+    function automatic real cmp_offset_of(input int set);
+        case (set)
+            TT:      return TT_CMP_OFFSET_FF;
+            SS_COLD: return SS_COLD_CMP_OFFSET_FF;
+            FF_HOT:  return FF_HOT_CMP_OFFSET_FF;
+            default: return IDEAL_CMP_OFFSET_FF;
+        endcase
+    endfunction
+
+    // A bit on trial is kept when Cx, the offset and the half unit exceed the code's units
+    // by more than the comparator offset, so the search ends at the floor of this.
+    function automatic real searched_lsb(input int set, input real rest);
+        return (rest + offset_of(set) + half_of(set) - cmp_offset_of(set)) / unit_of(set);
+    endfunction
+
+    // rest that puts the part's rounding at a point given in LSBs, so that n.5 is a code boundary
+    function automatic real rest_at(input int set, input real lsb);
+        return (lsb + 0.5) * unit_of(set) - offset_of(set) - half_of(set) + cmp_offset_of(set);
+    endfunction
+
+    // the code that the part trims to, clipped to the array
+    function automatic logic [5:0] trimmed(input int set, input real rest);
         int whole;
-        whole = $rtoi((rest + offset_of(set)) / unit_of(set) + 0.5);
+        whole = $floor(searched_lsb(set, rest));
         if (whole < 0) whole = 0;
         if (whole > 63) whole = 63;
         return whole[5:0];
@@ -217,10 +243,10 @@ module logic_tb;
         for (int set = TT; set <= FF_HOT; set++) begin
             foreach (lsb[index]) begin
                 rest = rest_at(set, lsb[index]);
-                trim_case(set, rest, nearest(set, rest), $sformatf("%.1f LSB", lsb[index]));
+                trim_case(set, rest, trimmed(set, rest), $sformatf("%.1f LSB", lsb[index]));
             end
-            trim_case(set, 100.0, nearest(set, 100.0), "100 fF rest");
-            trim_case(set, 600.0, nearest(set, 600.0), "600 fF rest");
+            trim_case(set, 100.0, trimmed(set, 100.0), "100 fF rest");
+            trim_case(set, 600.0, trimmed(set, 600.0), "600 fF rest");
         end
     endtask
 

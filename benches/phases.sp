@@ -102,10 +102,22 @@ if ph2b_rise - clk_rise lt delay
   let delay = ph2b_rise - clk_rise
 end
 let delay_ns = delay*1e9
+
+* PH2B falls one stage ahead of PH2 rising, and either edge closes a phase 2 switch
+* (the CF pair's PMOS on PH2B, its NMOS, EXC's and the trim array's on PH2), so phase 2
+* starts at the earlier one. CODE and TRIM must be settled by then.
+let phase2_delay = ph2_rise - clk_fall
+if ph2b_fall - clk_fall lt phase2_delay
+  let phase2_delay = ph2b_fall - clk_fall
+end
+let phase2_delay_ns = phase2_delay*1e9
+let ph2_rise_delay_ns = (ph2_rise - clk_fall)*1e9
+let ph2b_fall_delay_ns = (ph2b_fall - clk_fall)*1e9
 let phase2_ns = (ph2_fall - ph2_rise)*1e9
 let gap_12_ns = gap_12*1e9
 let gap_21_ns = gap_21*1e9
 print nonoverlap_ns lead_ns delay_ns phase2_ns gap_12_ns gap_21_ns
+print phase2_delay_ns ph2_rise_delay_ns ph2b_fall_delay_ns
 .endc
 
 .end

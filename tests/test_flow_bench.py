@@ -25,8 +25,8 @@ def case(name):
 
 class TimingReport(unittest.TestCase):
     def test_recorded_corners(self):
-        self.assertEqual(flow.read_sta_report(case("flow_sta_slow.rpt"), "slow"), (25.944, 0.8661))
-        self.assertEqual(flow.read_sta_report(case("flow_sta_fast.rpt"), "fast"), (28.6466, 0.2618))
+        self.assertEqual(flow.read_sta_report(case("flow_sta_slow.rpt"), "slow"), (1.9162, 0.8552))
+        self.assertEqual(flow.read_sta_report(case("flow_sta_fast.rpt"), "fast"), (4.6409, 0.2589))
 
     def test_negative_slack(self):
         setup, hold = flow.read_sta_report(case("flow_sta_fast_negative.rpt"), "fast")
@@ -54,6 +54,59 @@ class TimingReport(unittest.TestCase):
                        if not line.startswith("worst slack min"))
         with self.assertRaises(flow.MeasureError):
             flow.read_sta_report(text, "slow")
+
+
+class Phase2Report(unittest.TestCase):
+    def test_recorded_corners(self):
+        self.assertEqual(flow.read_phase2(case("flow_sta_slow.rpt"), "slow"),
+                         {"start": 8.0, "required": 6.0, "arrival": 4.0838, "slack": 1.9162})
+        self.assertEqual(flow.read_phase2(case("flow_sta_fast.rpt"), "fast"),
+                         {"start": 8.0, "required": 6.0, "arrival": 1.3591, "slack": 4.6409})
+
+    def test_negative_slack(self):
+        values = flow.read_phase2(case("flow_sta_fast_negative.rpt"), "fast")
+        self.assertEqual((values["arrival"], values["slack"]), (6.125, -0.125))
+
+    def test_report_without_phase2(self):
+        with self.assertRaises(flow.MeasureError):
+            flow.read_phase2(case("flow_sta_no_phase2.rpt"), "slow")
+
+    def test_no_paths(self):
+        with self.assertRaises(flow.MeasureError):
+            flow.read_phase2(case("flow_sta_phase2_no_paths.rpt"), "slow")
+
+    def test_garbled_number(self):
+        with self.assertRaises(flow.MeasureError):
+            flow.read_phase2(case("flow_sta_phase2_garbled.rpt"), "slow")
+
+    def test_slack_disagrees_with_times(self):
+        with self.assertRaises(flow.MeasureError):
+            flow.read_phase2(case("flow_sta_phase2_inconsistent.rpt"), "slow")
+
+    def test_repeated_line(self):
+        text = case("flow_sta_slow.rpt").replace("phase2 slack 1.9162\n", "phase2 slack 1.9162\nphase2 slack 1.9162\n")
+        with self.assertRaises(flow.MeasureError):
+            flow.read_phase2(text, "slow")
+
+
+class WorstPhase2(unittest.TestCase):
+    early = {"start": 8.0, "required": 6.0, "arrival": 4.0838, "slack": 1.9162}
+    late = {"start": 8.0, "required": 6.0, "arrival": 1.3591, "slack": 4.6409}
+
+    def test_worst_at_slow(self):
+        self.assertEqual(flow.worst_phase2({"slow": self.early, "fast": self.late}), (1.9162, 4.0838, 8.0))
+
+    def test_worst_at_fast(self):
+        self.assertEqual(flow.worst_phase2({"fast": self.early, "slow": self.late}), (1.9162, 4.0838, 8.0))
+
+    def test_starts_differ(self):
+        other = dict(self.late, start=10.0)
+        with self.assertRaises(flow.MeasureError):
+            flow.worst_phase2({"slow": self.early, "fast": other})
+
+    def test_corner_missing(self):
+        with self.assertRaises(flow.MeasureError):
+            flow.worst_phase2({"fast": self.late})
 
 
 class WorstSlack(unittest.TestCase):
@@ -121,7 +174,7 @@ class Derates(unittest.TestCase):
 # Stands in for make: "finish" writes the route and finish cases, "run" one corner's timing report.
 FAKE_MAKE = """\
 #!{python}
-import shutil, sys
+import re, shutil, sys
 from pathlib import Path
 settings = dict(word.split("=", 1) for word in sys.argv[1:] if "=" in word)
 if {fail!r} in sys.argv:
@@ -140,7 +193,7 @@ if "finish" in sys.argv:
 if "run" in sys.argv:
     corner = settings["STA_CORNER"]
     text = (cases / {timing!r}[corner]).read_text()
-    text = text.replace("sdc /work/main/flow/constraint.sdc", "sdc " + {sdc!r})
+    text = re.sub(r"(?m)^sdc .*$", lambda match: "sdc " + {sdc!r}, text)
     (reports / f"sta_{{corner}}.rpt").write_text(text)
 """
 
@@ -175,9 +228,14 @@ class WholeScript(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = self.figures(result.stdout)
         self.assertEqual(figures["violations"], 0)
-        self.assertEqual(figures["setup_slack_ns"], 25.944)
-        self.assertEqual(figures["hold_slack_ns"], 0.2618)
-        self.assertEqual(figures["hold_slack_slow_ns"], 0.8661)
+        self.assertEqual(figures["setup_slack_ns"], 1.9162)
+        self.assertEqual(figures["hold_slack_ns"], 0.2589)
+        self.assertEqual(figures["hold_slack_slow_ns"], 0.8552)
+        self.assertEqual(figures["phase2_slack_ns"], 1.9162)
+        self.assertEqual(figures["phase2_slack_fast_ns"], 4.6409)
+        self.assertEqual(figures["code_arrival_ns"], 4.0838)
+        self.assertEqual(figures["code_arrival_fast_ns"], 1.3591)
+        self.assertEqual(figures["phase2_start_ns"], 8)
         self.assertEqual(figures["registers"], 14)
         self.assertEqual(figures["die_area_um2"], 3600)
 
@@ -186,7 +244,9 @@ class WholeScript(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = self.figures(result.stdout)
         self.assertEqual(figures["setup_slack_ns"], -0.125)
-        self.assertEqual(figures["hold_slack_ns"], 0.8661)
+        self.assertEqual(figures["hold_slack_ns"], 0.8552)
+        self.assertEqual(figures["phase2_slack_ns"], -0.125)
+        self.assertEqual(figures["code_arrival_ns"], 6.125)
 
     def test_flow_failure(self):
         result = self.run_bench(fail="finish")
@@ -203,6 +263,12 @@ class WholeScript(unittest.TestCase):
         result = self.run_bench(slow="flow_sta_garbled.rpt")
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout.strip(), "")
+
+    def test_report_without_phase2(self):
+        result = self.run_bench(slow="flow_sta_no_phase2.rpt")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout.strip(), "")
+        self.assertIn("phase 2", result.stderr)
 
     def test_no_run_folder(self):
         env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
