@@ -337,6 +337,33 @@ Planted model and logic faults
    testbench then failed 168 of its 200 checks, every trim running to
    code 0 or 63.
 
+Phase 2 taken to start 4.5 ns after CLK falling
+   The delay from CLK rising to the end of phase 2 (4.5 to 9.4 ns) had been
+   taken for the start of phase 2 too. After CLK falls, phase 1 ends first
+   and then the non-overlap runs, so PH2B falls 8.9 ns (ff, 1.98 V, -20 C)
+   to 17.8 ns (ss_cold, mismatch) after CLK. PH2B falls one stage ahead of
+   PH2 and closes the CF pair's PMOS, so phase 2 starts there. The phases
+   bench now prints that delay, and the rows phase2_delay and
+   phase2_delay_extremes keep it at 8 ns or more.
+
+CODE and TRIM had no constraint against phase 2
+   The flow only required CODE and TRIM 20 ns before CLK rises. A virtual
+   clock, CLK delayed by the 8 ns phase 2 start, now captures them with a
+   2 ns margin for the array's inverters and wiring. An output delay of a
+   period less the budget on CLK's falling edge did not work, because paths
+   from code_static and rst_n launched at CLK rising were then captured half
+   a period early and read -64.9 ns. The slow corner's worst arrival is
+   4.08 ns, a slack of 1.92 ns.
+
+Logic bench corner cases copied by hand
+   The logic testbench had the ss_cold and ff_hot offsets swapped, the half
+   unit at exactly half a unit and no comparator offset, so it expected
+   code 61 at ff_hot and 600 fF where the part trims to 62. It now includes
+   the parameters that the model bench measured at each corner, written by
+   make records (scripts/logic_corners.py). It expects the floor of rest,
+   offset and half unit less the comparator offset (referred to Cx with
+   CF / (VR2 - VR1)), over the unit.
+
 Stretch rows
 ------------
 
