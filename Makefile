@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl layout extract figures run test unit signoff results vr2-first crossings flow records curves clean
+.PHONY: all rtl layout mim extract figures run test unit signoff results vr2-first crossings flow records curves clean
 
 all: rtl layout
 
@@ -31,6 +31,11 @@ layout: $(LAYOUT)
 
 $(BUILD)/gds/%.gds: layout/%.py layout/ridcav_layout.py
 	$(PYTHON_KLAYOUT) $< --out $(BUILD)/gds
+
+# what Magic extracts between the plates of each MIM unit as the blocks draw it,
+# beside the kit's model value
+mim:
+	$(PYTHON_KLAYOUT) scripts/mim_excess.py
 
 # one trim at typical, then the transfer over the Cx range
 VENV := $(BUILD)/venv

@@ -208,6 +208,59 @@ def tap_ring(sheet, inner, width, implant, pitch=0.5, end=0.17, side=0.17):
             sheet.box(cut, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
 
 
+# MIM capacitor
+MIM_SURROUND = 0.2    # metal3 beyond CAPM, as the kit's generator draws it
+MIM_INSET = 0.2       # CAPM edge to the contact cuts, 0.14 at least
+MIM_ENCLOSURE = 0.08  # metal4 beyond the contact cuts
+MIM_SIDES = ("top", "bottom", "left", "right")
+
+
+def mim_cell(layout, w, l, side, cuts):
+    """A cap_mim_m3_1 of w (along x) by l um centred on its origin, drawn once a
+    layout. Metal4 covers only a row of via3 cuts along one edge and runs from there
+    out to the edge of the bottom plate."""
+    if side not in MIM_SIDES:
+        raise ValueError(f"MIM contact side {side!r} is none of {MIM_SIDES}")
+    name = f"mim_{w:g}x{l:g}_{side}_{cuts}".replace(".", "p")
+    if layout.has_cell(name):
+        return layout.cell(name)
+    sheet = Sheet(layout, name)
+    half_w, half_l = w / 2, l / 2
+    sheet.box("capm", -half_w, -half_l, half_w, half_l)
+    sheet.box("met3", -half_w - MIM_SURROUND, -half_l - MIM_SURROUND,
+              half_w + MIM_SURROUND, half_l + MIM_SURROUND)
+
+    # cut row and lead drawn for the top edge, then turned to the side asked for
+    size, pitch = CUT["via3"][2], 0.4
+    span = (cuts - 1) * pitch + size
+    along = half_w if side in ("top", "bottom") else half_l
+    across = half_l if side in ("top", "bottom") else half_w
+    if span + 2 * MIM_INSET > 2 * along:
+        raise ValueError(f"{cuts} via3 cuts do not fit along a {2 * along:g} um MIM edge")
+    turn = {"top": 0, "left": 1, "bottom": 2, "right": 3}[side]
+    rotation = db.DCplxTrans(1.0, 90.0 * turn, False, 0.0, 0.0)
+    outer = across - MIM_INSET
+    boxes = [("via3", -span / 2 + k * pitch, outer - size, -span / 2 + k * pitch + size, outer)
+             for k in range(cuts)]
+    boxes.append(("met4", -span / 2 - MIM_ENCLOSURE, outer - size - MIM_ENCLOSURE,
+                  span / 2 + MIM_ENCLOSURE, across + MIM_SURROUND))
+    for layer, x1, y1, x2, y2 in boxes:
+        box = db.DBox(x1, y1, x2, y2).transformed(rotation)
+        sheet.box(layer, box.left, box.bottom, box.right, box.top)
+    return sheet.cell
+
+
+def mim(sheet, w, l, x, y, side="top", cuts=2):
+    """Places a cap_mim_m3_1 of w by l um centred at (x, y), its top plate contacted
+    on the given side. Returns the instance, the bottom plate (metal3) and the top
+    plate's lead (metal4), whose outer end lies on the bottom plate's edge."""
+    cell = mim_cell(sheet.layout, w, l, side, cuts)
+    inst = sheet.place(cell, x, y)
+    bottom = max(sheet.shapes(inst, "met3"), key=lambda box: box.width * box.height)
+    lead = sheet.shapes(inst, "met4")[0]
+    return inst, bottom, lead
+
+
 def build(draw):
     """Command line of a block script: draws the block and writes OUT/CELL.gds."""
     parser = argparse.ArgumentParser()

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from ridcav_layout import Sheet, build, generate, snap, tap_ring, terminals
+from ridcav_layout import MIM_SURROUND, Sheet, build, generate, mim, snap, tap_ring, terminals
 
 # generated guard ring, contacted by guard_metal
 GUARD = {"guard": 1}
@@ -18,7 +18,6 @@ DEVICES = {
     "xm6": ("nfet_01v8_lvt", {"w": 6, "l": 0.75, "nf": 24, "topc": 1, "botc": 0, **GUARD}),
     "xm7": ("pfet_01v8", {"w": 2, "l": 0.5, "nf": 68, "topc": 0, "botc": 1, **GUARD}),
     "xr1": ("res_high_po_1p41", {"l": 5, **GUARD}),
-    "xc": ("cap_mim_m3_1", {"w": 17.5, "l": 17.5, "nx": 3, "ny": 1}),
 }
 
 # finger pairs of the input rows, A = xm1 (INN, mirror), B = xm2 (INP, first)
@@ -33,6 +32,8 @@ RING_GAP = 0.4      # device outline to drawn ring
 DUMMY_GAP = 0.3     # diffusion break before a dummy finger
 CHANNEL = 3.0       # between the gate pads of the two pair rows, keeps INN off INP
 STRAP = 0.8         # metal3 straps
+CC_UNIT = 17.5      # side of each Cc unit, equal to the schematic's xc1 to xc3
+CC_SPAN = (2.0, 62.48)  # the OUT plate under the op-amp, out to the xm7 drain strap
 
 
 def midpoint(box):
@@ -150,21 +151,19 @@ def draw_opamp(layout, scratch):
         sheet.cut("via1", 1 + 2 * k, RAIL / 2)
 
     # compensation capacitors, bottom plates (OUT) merged on metal3
-    cap = put(sheet, dev["xc"], 2.0, 2.0)
-    cap_box = extent([cap])
+    plate = CC_UNIT + 2 * MIM_SURROUND
+    cap_box = (CC_SPAN[0], 2.0, CC_SPAN[1], 2.0 + plate)
     center = (cap_box[0] + cap_box[2]) / 2
-    plates = sorted(sheet.shapes(cap, "met3"))
-    for left, right in zip(plates, plates[1:]):
-        sheet.box("met3", left[2], left[1], right[0], left[3])
     cap_y = (cap_box[1] + cap_box[3]) / 2
-    sheet.box("met3", cap_box[0], cap_y - 1.0, cap_box[0] + 1.0, cap_y + 1.0)
+    pitch = (cap_box[2] - cap_box[0] - plate) / 2
+    leads = [mim(sheet, CC_UNIT, CC_UNIT, cap_box[0] + plate / 2 + k * pitch, cap_y, "top")[2]
+             for k in range(3)]
+    sheet.box("met3", *cap_box)
 
     # top plates (miller) joined by a metal4 bar above the array
     bar_y = cap_box[3] + 1.3
-    tops = sorted(box for box in sheet.shapes(cap, "met4") if box[2] - box[0] > 5)
-    for top in tops:
-        x = midpoint(top)[0]
-        sheet.box("met4", x - 1.0, top[3] - 1.0, x + 1.0, bar_y)
+    for lead in leads:
+        sheet.box("met4", lead.left, lead.top, lead.right, bar_y)
 
     # NMOS row: mirror block, xm6 and the zero resistor
     row_bottom = bar_y + 1.2
@@ -226,7 +225,7 @@ def draw_opamp(layout, scratch):
     sheet.via(res_x, res_low, "met1", "met4")
     sheet.box("met3", res_x - 0.3, res_low - 0.3, res_x + 0.3, res_low + 0.3)
     sheet.wire("met4", [(res_x, res_low), (res_x, bar_y - 0.4)], 0.8)
-    sheet.wire("met4", [(midpoint(tops[0])[0] - 1.0, bar_y - 0.4), (res_x + 0.4, bar_y - 0.4)], 0.8)
+    sheet.wire("met4", [(leads[0].left, bar_y - 0.4), (res_x + 0.4, bar_y - 0.4)], 0.8)
     sheet.cut("via1", res_x, res_high)
 
     # VSS: rings bridged along the row and strapped down both sides to the rail

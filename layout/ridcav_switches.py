@@ -1,6 +1,6 @@
 """Ridcav switch network with its phase generator and CF."""
 
-from ridcav_layout import Sheet, build, generate, snap, terminals
+from ridcav_layout import MIM_SURROUND, Sheet, build, generate, mim, snap, terminals
 
 # logic gates, one column per NMOS and PMOS pair: (nmos, pmos) and pins (left strip, gate, right strip)
 COLUMNS = [
@@ -66,12 +66,11 @@ DEVICES.update({
     "xrd1": ("res_high_po_0p35", {"l": 12.5}),
     "xrd2": ("res_high_po_0p35", {"l": 32}),
     "xrd3": ("res_high_po_0p35", {"l": 32}),
-    "xcd0": ("cap_mim_m3_1", {"w": 8, "l": 8}),
-    "xcd1": ("cap_mim_m3_1", {"w": 5, "l": 5}),
-    "xcd2": ("cap_mim_m3_1", {"w": 6, "l": 6}),
-    "xcd3": ("cap_mim_m3_1", {"w": 6, "l": 6}),
-    "cf_unit": ("cap_mim_m3_1", {"w": 7.25, "l": 7.25}),
 })
+
+# MIM sides (um), equal to the schematic's xcf1 to xcf10 and xcd0 to xcd3
+CF_UNIT = 7.25
+DELAY_CAPS = {"xcd0": 8, "xcd1": 5, "xcd2": 6, "xcd3": 6}
 
 TRACKS = [
     "CLK", "clkd_n", "clkd_r", "clkd", "clkb", "clki", "fb2", "fb1", "ph1c_m", "ph1c", "ph2c_m",
@@ -254,15 +253,12 @@ def draw_switches(layout, scratch):
         sheet.via(x, y, "met1", "met3")
         low = y
         if cap:
-            cell = cells[cap]
-            b = cell.dbbox()
-            inst = sheet.place(cell, x, cap_top - b.top)
-            cb = inst.dbbox()
-            plate = max(sheet.shapes(inst, "met4"), key=lambda r: r[2] - r[0])
+            size = DELAY_CAPS[cap]
+            _, plate, lead = mim(sheet, size, size, x, cap_top - size / 2 - MIM_SURROUND)
             low = cap_top + 1.4
             sheet.cut("via3", x, low)
-            sheet.wire("met4", [(x, low), (x, plate[3] - 0.5)], 0.5)
-            cap_ends.append((x, cb.bottom))
+            sheet.box("met4", lead.left, lead.top, lead.right, low)
+            cap_ends.append((x, plate.bottom))
         sheet.wire("met3", [(x, low), (x, track_y[net])], 0.3)
         sheet.cut("via2", x, track_y[net])
         vias.setdefault(net, []).append(x)
@@ -303,36 +299,42 @@ def draw_switches(layout, scratch):
     mid = n_high + 1.0
     stack_x = n_insts["xrst"].dbbox().right + 0.6
     array_x = stack_x + 1.8
-    unit = cells["cf_unit"]
-    half_w, half_h = unit.dbbox().right, unit.dbbox().top
-    # Separate bottom plates need 1.2 um, so dummies stand off the CFR plate by that much.
+    half_w = half_h = CF_UNIT / 2 + MIM_SURROUND
+    # Separate bottom plates need 1.2 um, so every unit stands off its neighbours by that much.
     plate_gap = 1.2
-    cols = [array_x + half_w]
-    cols.append(cols[0] + 2 * half_w + plate_gap)
-    for _ in range(4):
-        cols.append(cols[-1] + 2 * half_w)
-    cols.append(cols[-1] + 2 * half_w + plate_gap)
-    row_pitch = 2 * half_h + plate_gap
-    rows = [mid - 5.4 - row_pitch, mid - 5.4, mid + 5.4, mid + 5.4 + row_pitch]
+    pitch = 2 * half_w + plate_gap
+    cols = [array_x + half_w + c * pitch for c in range(7)]
+    rows = [mid - 5.4 - pitch, mid - 5.4, mid + 5.4, mid + 5.4 + pitch]
     east = cols[6] + half_w + 1.0
-    for c, cx in enumerate(cols):
-        for r, cy in enumerate(rows):
-            inst = sheet.place(unit, cx, cy)
-            if 1 <= c <= 5 and r in (1, 2):
-                plate = max(sheet.shapes(inst, "met4"), key=lambda b: b[2] - b[0])
-                edge = plate[3] - 0.2 if r == 1 else plate[1] + 0.2
-                sheet.box("met4", cx - 3.5, edge, cx + 2.0, mid)
-            else:
-                # dummy: top plate bridged to its bottom plate
-                sheet.box("met4", cx + 2.5, cy - 1.0, cx + 4.4, cy + 1.0)
-    sheet.box("met3", cols[1] - half_w, rows[1] + half_h, cols[5] + half_w, rows[2] - half_h)
-    for a, b in ((0, 1), (5, 6)):
-        for r in (0, 3):
-            sheet.box("met3", cols[a] + half_w, rows[r] - half_h, cols[b] - half_w, rows[r] + half_h)
+
+    # CF units: top plates straight into the SNS bus
+    for c in range(1, 6):
+        _, _, lead = mim(sheet, CF_UNIT, CF_UNIT, cols[c], rows[1], "top")
+        sheet.box("met4", lead.left, lead.top, lead.right, mid)
+        _, _, lead = mim(sheet, CF_UNIT, CF_UNIT, cols[c], rows[2], "bottom")
+        sheet.box("met4", lead.left, mid, lead.right, lead.bottom)
+    sheet.box("met3", cols[1] - half_w, rows[1] - half_h, cols[5] + half_w, rows[2] + half_h)
+
+    # dummies: bottom plates merged into a ring open to the west at the bus, each
+    # top plate tied to the ring by a via3 in the gap next to it
+    ring = [(c, r) for c in range(7) for r in (0, 3)] + [(c, r) for c in (0, 6) for r in (1, 2)]
+    for c, r in ring:
+        if r in (0, 3):
+            side = "left" if c == 6 else "right"
+        else:
+            side = "bottom" if r == 1 else "top"
+        _, _, lead = mim(sheet, CF_UNIT, CF_UNIT, cols[c], rows[r], side)
+        dx, dy = {"right": (1, 0), "left": (-1, 0), "top": (0, 1), "bottom": (0, -1)}[side]
+        tie = (cols[c] + dx * pitch / 2, rows[r] + dy * pitch / 2)
+        sheet.box("met4", min(lead.left, tie[0]), min(lead.bottom, tie[1]),
+                  max(lead.right, tie[0]), max(lead.top, tie[1]))
+        sheet.cut("via3", *tie)
+    for r in (0, 3):
+        sheet.box("met3", cols[0] - half_w, rows[r] - half_h, cols[6] + half_w, rows[r] + half_h)
     for c in (0, 6):
-        for a, b in ((0, 1), (2, 3)):
-            sheet.box("met3", cols[c] - half_w, rows[a] + half_h, cols[c] + half_w, rows[b] - half_h)
-    sheet.box("met3", cols[6] - half_w, rows[1] + half_h, cols[6] + half_w, rows[2] - half_h)
+        sheet.box("met3", cols[c] - half_w, rows[0] - half_h, cols[c] + half_w, rows[1] + half_h)
+        sheet.box("met3", cols[c] - half_w, rows[2] - half_h, cols[c] + half_w, rows[3] + half_h)
+    sheet.box("met3", cols[6] - half_w, rows[1], cols[6] + half_w, rows[2])
     sheet.wire("met4", [(stack_x, mid), (east, mid)], 1.0)
     sheet.label("met4", "SNS", east - 0.5, mid, 0.5)
 
