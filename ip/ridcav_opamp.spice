@@ -18,7 +18,7 @@ xm7 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=136 l=0.5 nf=68 ad=19.72 as=20.3 p
 
 * compensation
 xr1 first miller VSS sky130_fd_pr__res_high_po w=1.41 l=5 ; 1.4 kohm puts the zero in the left half-plane, above GBW
-xc1 miller OUT sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 ; three units make Cc = 1.87 pF, about 85 V/us with the 160 uA tail
+xc1 miller OUT sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 ; three units make Cc = 1.87 pF at tt with 3 fF of wiring beside them, about 85 V/us with the 160 uA tail
 xc2 miller OUT sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 xc3 miller OUT sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 .ends ridcav_opamp

@@ -98,16 +98,16 @@ xf2p fb2 fb2_r VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 p
 xrst VOUT PH1E SNS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 132 ohm at ss_cold and 0.35 V; wider only adds injection
 
 * CF
-xcf1 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
-xcf2 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
-xcf3 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
-xcf4 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
-xcf5 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
-xcf6 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
-xcf7 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
-xcf8 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
-xcf9 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
-xcf10 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
+xcf1 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45 ; ten units of 115.9 fF at tt and 12 fF of SNS bus over the CFR plate make CF 1171 fF, for the 0.80 V span
+xcf2 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+xcf3 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+xcf4 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+xcf5 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+xcf6 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+xcf7 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+xcf8 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+xcf9 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+xcf10 SNS CFR sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
 
 * CF right plate
 xcr1 CFR PH1 VR1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 350 ohm at ss_cold, 0.4 ns with CF

@@ -69,7 +69,7 @@ DEVICES.update({
 })
 
 # MIM sides (um), equal to the schematic's xcf1 to xcf10 and xcd0 to xcd3
-CF_UNIT = 7.25
+CF_UNIT = 7.45
 DELAY_CAPS = {"xcd0": 8, "xcd1": 5, "xcd2": 6, "xcd3": 6}
 
 TRACKS = [
