@@ -230,3 +230,77 @@ ss_cold. The findings below came with a scratch simulation each.
        20.5 LSB rounding boundary, with the carry point kept.
      - Row trim_rounding (figure trim.code_error); a scratch run with a
        full unit in place of the half unit fails it (design notes).
+
+Review of the drawn core, model and logic
+-----------------------------------------
+
+The landing with the drawn core, the model, the logic and the datasheet was
+read as a whole (README, datasheet, every netlist, most benches, the logic,
+the flow, the configurations, the design notes and the model records), and
+its whole CI was run in a clean clone. Scratch runs at that review covered
+the power bench at ss_cold and ff_hot, the model bench at ss_cold and
+ff_hot, and lone MIM units extracted with Magic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Magic's extraction counts metal4 over a MIM top plate as coupling to
+       the bottom plate, about 5.2 fF a 7.25 um CF unit, and CF had been
+       shrunk to that extraction. The built CF would then be about 52 fF
+       smaller and the span about 0.836 V at tt and 0.954 V at ff_hot,
+       outside span_typical and span. Cc carried 88 fF of the same excess.
+     - high
+     - Every MIM device is drawn with metal4 only where its contacts need
+       it, CF is sized from the kit's model plus the wiring outside the
+       devices, and the excess that remains for each unit type is recorded.
+     - The MIM table in the design notes (make mim); rows span_typical and
+       span on the redrawn core; the span expected in silicon in the
+       README; row phase_margin with Cc as drawn.
+   * - G2
+     - The model settled about twice as fast as the transistors, from a
+       time constant built on the op-amp's open-loop crossover, and held
+       VOUT for a fixed 2 ns. model_error samples only settled values, so
+       nothing saw it.
+     - medium
+     - The model takes its settling from runs that the model bench makes at
+       each corner (phase 2 loop crossover against Cx, slew, the phase 2
+       delay and the hold), and is compared with the transistors partway
+       into phase 2.
+     - Row model_settling at every corner; the settling curve of both
+       views in the model records and the datasheet.
+   * - G3
+     - The power bench read 0.82 mW at tt and 1.33 mW at ff_hot, and the
+       datasheet gave the typical value alone.
+     - medium
+     - The bias degeneration is n+ diffusion, whose temperature coefficient
+       and width bias move against the transistors, so the bias current
+       spreads 1.25 to 1 instead of 1.9 to 1 (design notes).
+     - Row supply_power_corners (at most 1.1 mW at every corner); the
+       datasheet's power line with minimum, typical and maximum.
+   * - G4
+     - The datasheet put CODE and TRIM within 3 ns of CLK falling while the
+       routed logic's slow report had CODE[5] at 4.06 ns, nothing held
+       them against the start of phase 2, and the tester's 15 mV window is
+       22 fF at the lowest span.
+     - low
+     - The flow captures CODE and TRIM on a virtual clock at the earliest
+       phase 2 start less a 2 ns margin. The phases bench proves that
+       start, 8 ns or more after CLK falls. The tester's window is computed
+       from each part's span.
+     - Rows trim_code_phase2_slack, phase2_delay and phase2_delay_extremes;
+       the datasheet's timing table and trim procedure.
+   * - G5
+     - The logic testbench had the offsets of ss_cold and ff_hot swapped,
+       the half unit at exactly half a unit and no comparator offset, so it
+       expected code 61 where the part trims to 62.
+     - low
+     - The testbench includes the parameters that the model bench measured
+       at each corner, written by make records with its generator.
+     - Row trim_logic_bench with benches/logic_corners.svh.
