@@ -284,15 +284,59 @@ Open mirror drains
    said so. They are strapped to it now.
 
 CF larger than drawn
-   On the extracted core the span at tt was 0.7495 V against the 0.792 V of
-   span_typical. Magic extracts about 5.5 fF between the top and bottom
-   plates of every 7.5 um MIM unit on top of the model's own value (a lone
-   unit shows it too), and the SNS bus over the merged CFR plate adds more:
-   75 fF in all, 6.4% of CF. The CF units are now 7.25 um, and the span at tt
-   is 0.7997 V on the extracted core. Should the model's edge term already
-   hold that fringe, the real span would be 6% larger, still inside the span
-   row. The op-amp's three Cc units show the same effect (88 fF, 4.7% more
-   Cc), which costs a little bandwidth and no margin.
+   On the first extracted core the span at tt was 0.7495 V against the
+   0.792 V of span_typical. Magic extracted about 5.5 fF between the plates
+   of every 7.5 um MIM unit on top of the model's own value, and the SNS bus
+   over the merged CFR plate added more, 75 fF in all. The CF units were
+   shrunk to 7.25 um, which put the extracted span at 0.7997 V. That was the
+   wrong fix, as the next entry shows.
+
+MIM excess that is not built
+   Magic's sky130A tech orders the CAPM plane after metal5, so CAPM does not
+   shield metal4 from metal3, and metal4 over a top plate is extracted as
+   capacitance to the bottom plate. In silicon the top plate sits between
+   the two and the model value already holds the device. With the
+   generator's full metal4 plate a lone 7.25 um unit extracted 5.19 fF
+   (4.7%) over its model value, a 17.5 um Cc unit 27.7 fF (4.4%), so the
+   CF sized to that extraction would be about 52 fF small in silicon and
+   the span about 0.836 V at tt. Every MIM is now drawn with metal4 only over
+   a row of two via3 cuts inside one CAPM edge, and a 0.76 um lead runs from
+   there past the bottom plate's edge, so no other metal4 crosses CAPM. The
+   dummies' top plates are tied by a via3 in the metal3 gap beside them.
+   make mim (scripts/mim_excess.py) draws one unit of each type the same
+   way, extracts it alone and compares it with the kit's model at tt
+   (2 fF/um2, 0.19 fF/um and a width bias of -0.025 um):
+
+   ================  ============  ========  ============  ============
+   Unit              w x l (um)    Model fF  Extracted fF  Excess fF (%)
+   ================  ============  ========  ============  ============
+   CF unit           7.45 x 7.45   115.90    116.08        0.180 (0.16)
+   Cc unit           17.5 x 17.5   624.03    624.22        0.186 (0.03)
+   delay xcd0        8 x 8         133.26    133.44        0.181 (0.14)
+   delay xcd1        5 x 5         53.28     53.46         0.173 (0.33)
+   delay xcd2, xcd3  6 x 6         75.94     76.12         0.177 (0.23)
+   ================  ============  ========  ============  ============
+
+   The table is the output of make mim on the commit that redrew the
+   units. The kit's width bias matters here: a 7.25 um unit is 109.9 fF at
+   tt, not 110.6 fF. CF is now sized from the model plus the wiring outside
+   the devices. Ten 7.45 um units and about 12 fF of SNS bus over the CFR
+   plate make 1171 fF. The extracted core reads 1.8 fF more between CF's
+   plates (1172.8 fF), so its span at tt is 0.7985 V where silicon should
+   give 0.7997 V. Cc's three units carry 0.56 fF of the same excess, and the
+   redraw took 84 fF of false Cc away, which costs about 1.8 deg of phase
+   margin on the extracted core. The remaining excess moves no row.
+
+Split of the layout script
+   The first split of the bias moved xm8's via stack 0.1 um low, because the
+   shared terminal finder returns boxes and the old code read the pad's
+   bottom edge where it meant the centre. A KLayout XOR of the old and new
+   GDS showed it, and the split now draws the same shapes as before.
+
+Implant slot under the bias resistor
+   The bias's diffusion resistor halves left a psdm gap narrower than
+   0.38 um against xm8's guard ring, which KLayout's deck flagged. A psdm
+   box now fills the gap, clear of the resistor's own nsdm.
 
 Planted faults on drawn blocks
    The start-up fault first changed only the bias schematic. Once the bias
