@@ -317,8 +317,7 @@ MIM excess that is not built
    delay xcd2, xcd3  6 x 6         75.94     76.12         0.177 (0.23)
    ================  ============  ========  ============  ============
 
-   The table is the output of make mim on the commit that redrew the
-   units. The kit's width bias matters here: a 7.25 um unit is 109.9 fF at
+   The table is the output of make mim on commit 2653d97. The kit's width bias matters here: a 7.25 um unit is 109.9 fF at
    tt, not 110.6 fF. CF is now sized from the model plus the wiring outside
    the devices. Ten 7.45 um units and about 12 fF of SNS bus over the CFR
    plate make 1171 fF. The extracted core reads 1.8 fF more between CF's
