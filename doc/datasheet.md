@@ -93,11 +93,12 @@ sampling capacitor is reset to VR1 in phase 1 and connected to VOUT in phase 2.
 | Parameter | Min | Typ | Max | Unit | Note |
 |---|---|---|---|---|---|
 | CLK period | 250 | 500 | | ns | 50% duty; 250 ns is the 4 MS/s mode |
-| CLK rising to the end of phase 2 (CF switch opens) | 4.5 | | 9.4 | ns | the same delay on CLK falling, so phase 2 keeps 240 to 246 ns |
+| CLK rising to the end of phase 2 (CF switch opens) | 4.5 | | 9.4 | ns | phase 2 keeps 240 to 246 ns |
+| CLK falling to the start of phase 2 (PH2B falls) | 8.6 | | 17.8 | ns | phase 1 ends first, then the non-overlap |
 | VOUT valid | | | | | at CLK rising |
 | VOUT hold after CLK rising (50%), within 0.1% of the span | 2 | | | ns | 4.6 ns or more in simulation |
 | ADC switch opens after CLK rising (50%) | | 1 | 2 | ns | |
-| CODE and TRIM change | | | | | at CLK falling, settled within 3 ns |
+| CODE and TRIM settled after CLK falling (50%) | | | 6 | ns | 4.08 ns in the routed logic at the slow corner and 1.36 ns at the fast, with a 5% derate. The flow holds them 2 ns ahead of the earliest phase 2 start |
 | CMP valid after CLK rising | | | 1.25 | ns | limit 50 ns; the logic reads CMP at the next CLK falling |
 | CMP held | | | | | for the period, and 0 while TRIM is low |
 
@@ -144,8 +145,10 @@ from their schematics.
 The trim logic, in the same run: its self-checking testbench around the model found no failure in 200
 checks, and the reset test found no unknown output on the RTL or the synthesised gates. Through the
 kit's OpenROAD flow (sky130hd, clocked at 100 ns, 2.5 times the 4 MS/s period) it routes with no DRC or
-antenna violation in a 60 x 60 um block, with a worst setup slack of 25.9 ns and a worst hold slack of
-0.26 ns over the slow and fast corners with a 5% derate. The kit's fast Liberty stops at 1.95 V, 30 mV
+antenna violation in a 60 x 60 um block. CODE and TRIM must settle 2 ns ahead of a phase 2 start
+8 ns after CLK falls. They arrive 4.08 ns after CLK falls at the slow corner and 1.36 ns after it at
+the fast, a worst slack of 1.92 ns. The worst hold slack is 0.26 ns over the slow and fast corners
+with a 5% derate. The kit's fast Liberty stops at 1.95 V, 30 mV
 below the top of the supply range.
 
 ## Power-up
@@ -181,7 +184,7 @@ before it falls, because the logic has no synchroniser.
 | 5 | Lower start. Read CODE[5:0] and DONE. DONE must be 1, otherwise repeat from step 2 | |
 | 6 | Store the code in the chip's non-volatile memory | |
 | 7 | Drive code_static[5:0] from the stored code, and reset the logic (rst_n low, then high). CODE now follows code_static, and start stays low in the field | one CLK period |
-| 8 | Check. With the sensor at rest, VOUT at CLK rising lies within the baseline error of VR1 (20 fF, or about 15 mV at the lowest span) | one period |
+| 8 | Check. Take the part's span S, the change of VOUT at CLK rising between the sensor at rest and at full-scale pressure (1040 fF above rest). With the sensor at rest, VOUT at CLK rising must lie within 20 fF x S / 1040 fF of VR1, the baseline error referred to VOUT with this part's own span: 13.6 mV at the lowest span of 0.705 V, 15.4 mV at 0.8 V. A tester that cannot apply full-scale pressure uses 13.6 mV, which never passes a part outside 20 fF | one period |
 
 After a power cycle in the field only step 7 is needed: the logic comes out of reset with CODE driven by
 code_static and never starts a search by itself.
