@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl layout extract figures run test unit signoff results vr2-first crossings flow records curves clean
+.PHONY: all rtl layout extract figures run test unit signoff results vr2-first crossings flow records records-from-signoff curves clean
 
 all: rtl layout
 
@@ -97,11 +97,17 @@ flow:
 	$(PYTHON) benches/flow.py --out $(BUILD)/flow
 
 # records too long for the transistors, on the model with each corner's parameters
-# from the model bench; the table goes to doc/model_records.rst
-records: rtl
+# from the model bench; the table goes to doc/model_records.rst, the settling curve to
+# doc/curve_model_settling.png
+records: rtl $(VENV)/bin/python
 	signoff sim signoff/ridcav.toml model --corner tt,ss_cold,ff_hot
-	$(PYTHON) scripts/model_records.py --work $(BUILD)/records \
+	$(VENV)/bin/python scripts/model_records.py --work $(BUILD)/records \
 		--run "make records on commit $$(git rev-parse --short HEAD) ($$(date -u +%Y-%m-%d))"
+
+# the same records from the model bench folders of the last whole signoff run
+records-from-signoff: rtl $(VENV)/bin/python
+	$(VENV)/bin/python scripts/model_records.py --from-signoff --work $(BUILD)/records \
+		--run "signoff run on commit $$(git rev-parse --short HEAD), records made $$(date -u +%Y-%m-%d)"
 
 clean:
 	rm -rf $(BUILD)

@@ -3,21 +3,30 @@
 // Real-number model of the Ridcav converter, for system simulation and for records too
 // long for the transistors. Phase 2 ends with VOUT = VR1 + (Cx + offset + half - CR) / CF
 // x (VR2 - VR1), reduced by the finite loop gain and by the settling left at CLK rising,
-// where the comparator decides against VR1 when TRIM is high. The sensor between EXC and
-// SNS is the real input cx_ff; analog pins are volts, capacitors femtofarads.
+// where the comparator decides against VR1 when TRIM is high. VOUT leaves VR1 once the
+// phase 2 switches close, slews, and then settles with the loop's time constant at this Cx.
+// The sensor between EXC and SNS is the real input cx_ff; analog pins are volts,
+// capacitors femtofarads.
 module ridcav_model #(
-    parameter real CF_FF          = 1170.0,  // feedback capacitor
-    parameter real UNIT_FF        = 12.0,    // CR unit
-    parameter real HALF_FF        = 6.0,     // half unit, charged while TRIM is high
-    parameter real OFFSET_FF      = 10.0,    // fixed offset referred to Cx (switch injection)
-    parameter real SNS_FF         = 900.0,   // SNS to ground besides Cx and the array
-    parameter real GAIN_LOW_DB    = 65.0,    // op-amp DC gain, VOUT at 0.35 V
-    parameter real GAIN_HIGH_DB   = 65.0,    // op-amp DC gain, VOUT at 1.29 V
-    parameter real GBW_MHZ        = 45.0,    // op-amp unity-gain frequency, phase 2 load
-    parameter real PHASE_DELAY_NS = 5.0,     // CLK edge to the switches
-    parameter real CMP_OFFSET_MV  = 0.0,     // comparator trip above VR1
-    parameter real CMP_DELAY_NS   = 1.5,     // CLK rising to CMP
-    parameter real HOLD_NS        = 2.0      // VOUT kept after CLK rising
+    parameter real CF_FF            = 1170.0,  // feedback capacitor
+    parameter real UNIT_FF          = 12.0,    // CR unit
+    parameter real HALF_FF          = 6.0,     // half unit, charged while TRIM is high
+    parameter real OFFSET_FF        = 10.0,    // fixed offset referred to Cx (switch injection)
+    parameter real SNS_FF           = 600.0,   // SNS to ground besides Cx and the array
+    parameter real GAIN_LOW_DB      = 69.0,    // op-amp DC gain, VOUT at 0.35 V
+    parameter real GAIN_HIGH_DB     = 70.0,    // op-amp DC gain, VOUT at 1.29 V
+    parameter real LOOP_CX_LOW_FF   = 100.0,   // Cx of the first phase 2 loop run
+    parameter real LOOP_FC_LOW_MHZ  = 22.9,    // phase 2 loop crossover there
+    parameter real LOOP_CX_HIGH_FF  = 1640.0,  // Cx of the second phase 2 loop run
+    parameter real LOOP_FC_HIGH_MHZ = 15.0,    // phase 2 loop crossover there
+    parameter real TAU_SCALE        = 1.0,     // settling time constant over 1 / (2 pi crossover)
+    parameter real SLEW_V_PER_US    = 70.0,    // VOUT's slew rate in phase 2
+    parameter real SLEW_END         = 1.0,     // error where slewing ends, over slew rate x time constant
+    parameter real PHASE_DELAY_NS   = 12.4,    // CLK falling to the phase 2 switches
+    parameter real SETTLE_LAG_NS    = 2.0,     // phase 2 switches to the start of the slew
+    parameter real CMP_OFFSET_MV    = 0.0,     // comparator trip above VR1
+    parameter real CMP_DELAY_NS     = 1.5,     // CLK rising to CMP
+    parameter real HOLD_NS          = 4.0      // VOUT kept after CLK rising
 ) (
     input  real        vdd,
     input  real        vss,
@@ -33,9 +42,11 @@ module ridcav_model #(
 
     localparam real PI = 3.141592653589793;
     localparam real ARRAY_FF = 63.0 * UNIT_FF + HALF_FF;
-    localparam real STEP_NS = 1.0;
 
-    real    phase2_start;
+    // VOUT is recomputed on this grid from CLK falling, so an instant on it reads exactly
+    localparam real STEP_NS = 0.25;
+
+    real    clk_fall;
     real    target;
     real    settled;
     logic   half_charged;
@@ -64,8 +75,39 @@ module ridcav_model #(
         return vr1 + ideal / (1.0 + 1.0 / (loop_gain(vr1 + ideal) * beta));
     endfunction
 
+    // phase 2 loop crossover, linear in beta between the two loop runs
+    function automatic real crossover_mhz(input real cx);
+        real beta_low;
+        real beta_high;
+        beta_low = feedback_factor(LOOP_CX_LOW_FF);
+        beta_high = feedback_factor(LOOP_CX_HIGH_FF);
+        return LOOP_FC_LOW_MHZ + (LOOP_FC_HIGH_MHZ - LOOP_FC_LOW_MHZ)
+               * (feedback_factor(cx) - beta_low) / (beta_high - beta_low);
+    endfunction
+
     function automatic real time_constant_ns(input real cx);
-        return 1.0e3 / (2.0 * PI * GBW_MHZ * feedback_factor(cx));
+        return TAU_SCALE * 1.0e3 / (2.0 * PI * crossover_mhz(cx));
+    endfunction
+
+    // VOUT a time after CLK falling: at VR1 until the switches close and the lag has passed,
+    // then slewing until the error is SLEW_END x slew rate x tau, then exponential
+    function automatic real phase2_level(input real level, input real elapsed_ns, input real tau_ns);
+        real slew;
+        real error;
+        real handover;
+        real slewing_ns;
+        real moving_ns;
+        slew = SLEW_V_PER_US * 1.0e-3;
+        error = level - vr1;
+        handover = SLEW_END * slew * tau_ns;
+        moving_ns = elapsed_ns - PHASE_DELAY_NS - SETTLE_LAG_NS;
+        if (moving_ns <= 0.0) return vr1;
+        if (error > handover || error < -handover) begin
+            slewing_ns = ((error > 0.0 ? error : -error) - handover) / slew;
+            if (moving_ns < slewing_ns) return vr1 + (error > 0.0 ? slew : -slew) * moving_ns;
+            return level - (error > 0.0 ? handover : -handover) * $exp(-(moving_ns - slewing_ns) / tau_ns);
+        end
+        return level - error * $exp(-moving_ns / tau_ns);
     endfunction
 
     function automatic real clamp(input real level);
@@ -78,13 +120,13 @@ module ridcav_model #(
         vout = 0.0;
         cmp = 1'b0;
         half_charged = 1'b0;
-        phase2_start = 0.0;
+        clk_fall = 0.0;
         target = 0.0;
     end
 
     // end of phase 2: VOUT held for the ADC, the comparator decides
     always @(posedge clk) begin
-        settled = clamp(target - (target - vr1) * $exp(-($realtime - phase2_start) / time_constant_ns(cx_ff)));
+        settled = clamp(phase2_level(target, $realtime - clk_fall, time_constant_ns(cx_ff)));
         vout = settled;
         cmp <= #(CMP_DELAY_NS) trim && (settled - vr1) * 1.0e3 > CMP_OFFSET_MV;
         #(HOLD_NS) if (clk) vout = vr1;
@@ -98,11 +140,10 @@ module ridcav_model #(
 
     // phase 2: the code and the half unit step SNS, and VOUT settles towards its target
     always @(negedge clk) begin
-        phase2_start = $realtime + PHASE_DELAY_NS;
-        #(PHASE_DELAY_NS);
+        clk_fall = $realtime;
         while (!clk) begin
             target = conversion_level(cx_ff, code, half_charged);
-            vout = clamp(target - (target - vr1) * $exp(-($realtime - phase2_start) / time_constant_ns(cx_ff)));
+            vout = clamp(phase2_level(target, $realtime - clk_fall, time_constant_ns(cx_ff)));
             #(STEP_NS);
         end
     end

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Records too long for the transistors, on the real-number model with each corner's
-parameters from a model bench run: linearity in 1 fF steps and a trim at every rest."""
+parameters from a model bench run: linearity in 1 fF steps, a trim at every rest, and the
+phase 2 settling curve of both views at tt."""
 
 import argparse
 import re
@@ -19,6 +20,26 @@ REST_RANGE_FF = (100.0, 600.0)
 STEP_1FF = 1.0
 INL_LIMIT_PCT = 0.5
 BASELINE_LIMIT_FF = 20.0
+CURVE_CORNER = "tt"
+CURVE_REST_FF = 600.0
+CURVE_STEP_NS = 0.25
+SETTLE_LIMIT_PCT = 0.5
+SIGNOFF_RUNS = ROOT / "build" / "signoff" / "ridcav" / "spec" / "model"
+SIM_RUNS = ROOT / "build" / "signoff" / "ridcav.sim.model" / "spec" / "model"
+
+
+def corner_folder(runs, corner):
+    """The model bench's run folder of one corner: named after the corner, or after the
+    corner and a row's parameters, and only one of them."""
+    runs = Path(runs)
+    if not runs.is_dir():
+        raise MeasureError(f"{runs} is missing: run the model bench first")
+    if (runs / corner).is_dir():
+        return runs / corner
+    found = sorted(path for path in runs.iterdir() if path.is_dir() and path.name.startswith(corner + "_"))
+    if len(found) != 1:
+        raise MeasureError(f"{runs}: {len(found)} run folders of corner {corner}, expected one")
+    return found[0]
 
 
 def read_parameters(path):
@@ -57,13 +78,7 @@ def parse_trims(output, count):
 
 
 def run(image, run_dir, arguments, log_name):
-    result = subprocess.run(["vvp", "-n", str(image), *arguments], cwd=run_dir,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (run_dir / log_name).write_text(output)
-    if result.returncode != 0:
-        raise MeasureError(f"vvp exited with {result.returncode}, see {run_dir / log_name}")
-    return output
+    return bench.run_vvp(image, run_dir, arguments, log_name)
 
 
 def corner_records(corner, parameters, run_dir):
@@ -71,6 +86,11 @@ def corner_records(corner, parameters, run_dir):
     image = bench.compile_model(ROOT, run_dir, parameters, parameters.get("VDD_V", 1.8))
     gain = (parameters["VR2_V"] - parameters["VR1_V"]) / parameters["CF_FF"]
     record = {"corner": corner, "unit_ff": parameters["UNIT_FF"], "offset_ff": parameters["OFFSET_FF"]}
+    for name in ("LOOP_FC_LOW_MHZ", "LOOP_FC_HIGH_MHZ", "TAU_SCALE", "PHASE_DELAY_NS", "SETTLE_LAG_NS",
+                 "SLEW_V_PER_US", "SLEW_END", "HOLD_NS"):
+        if name not in parameters:
+            raise MeasureError(f"the parameters of {corner} lack {name}: run the model bench again")
+        record[name.lower()] = parameters[name]
 
     # linearity over the full change in 1 fF steps
     inl = []
@@ -100,7 +120,55 @@ def corner_records(corner, parameters, run_dir):
     return record
 
 
-def write_rst(records, run_label, out):
+def settle_curve(parameters, folder, work, out, run_label):
+    """VOUT of both views through the phase 2 of the full-scale point at the 600 fF rest:
+    the model run here with the corner's parameters, the transistors from the model
+    bench's own waveform in the same run folder."""
+    sys.path.insert(0, str(ROOT / "scripts"))
+    from datasheet_curves import pyplot, render
+
+    work.mkdir(parents=True, exist_ok=True)
+    vdd = parameters.get("VDD_V", 1.8)
+    image = bench.compile_model(ROOT, work, parameters, vdd)
+    code = bench.sweep_code(CURVE_REST_FF, parameters)
+    cx = bench.sweep_points(CURVE_REST_FF)[-1]
+    half_period = bench.PERIOD_NS / 2
+    times = [index * CURVE_STEP_NS for index in range(int(half_period / CURVE_STEP_NS))]
+    model = bench.run_model_settle(image, work, cx, code, times, "settle_curve")
+    wave = bench.read_wave(folder / f"settle_{CURVE_REST_FF:g}.txt", bench.SETTLE_COLUMNS)
+    transistors = bench.transistor_settle(wave, vdd, times)
+    marks = bench.transistor_settle(wave, vdd, bench.SETTLE_TIMES_NS)
+    span = transistors[-1] - transistors[0]
+    if not span > 0.1:
+        raise MeasureError(f"{folder}: the full-scale phase 2 moves VOUT by {span:.4f} V only")
+    differences = [100 * (a - b) / span for a, b in zip(model, transistors)]
+
+    plt = pyplot()
+    figure, (levels, errors) = plt.subplots(2, 1, figsize=(8, 5), sharex=True,
+                                            gridspec_kw={"height_ratios": [3, 2]})
+    levels.plot(times, transistors, color="tab:blue", linewidth=1.2, label="transistors, core extracted")
+    levels.plot(times, model, color="tab:orange", linewidth=1, linestyle="--", label="real-number model")
+    levels.plot(bench.SETTLE_TIMES_NS, marks, "o", color="tab:blue", markersize=3,
+                label="instants of the model_settling row")
+    levels.set_ylabel("VOUT (V)")
+    levels.set_title(f"Phase 2 of a full-scale step at {CURVE_CORNER}, rest {CURVE_REST_FF:g} fF, Cx {cx:g} fF, code {code}")
+    errors.plot(times, differences, color="tab:red", linewidth=1)
+    errors.axhline(SETTLE_LIMIT_PCT, color="0.3", linewidth=0.8)
+    errors.axhline(-SETTLE_LIMIT_PCT, color="0.3", linewidth=0.8)
+    errors.set_ylim(-3, 3)
+    errors.set_ylabel("model - transistors (% FS)")
+    errors.set_xlabel("time after CLK falling (ns)")
+    for axis in (levels, errors):
+        axis.grid(True, linewidth=0.4)
+        for at in bench.SETTLE_TIMES_NS:
+            axis.axvline(at, color="0.6", linestyle=":", linewidth=0.8)
+    levels.legend(loc="lower right")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    out.write_bytes(render(figure, f"{run_label}; model bench folder {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}"))
+    plt.close(figure)
+
+
+def write_rst(records, run_label, out, curve):
     lines = [
         ".. Generated by scripts/model_records.py (make records); do not edit by hand.",
         "",
@@ -114,6 +182,10 @@ def write_rst(records, run_label, out):
         f"to {REST_RANGE_FF[1]:g} fF in {STEP_1FF:g} fF steps. The baseline is the residue of the conversion",
         "after the trim, referred to Cx. A code off the nearest one comes from the half unit and the",
         "comparator offset moving the rounding point by a fraction of an LSB.",
+        "The settling terms are those that the model bench took at that corner: the phase 2",
+        "loop crossovers at Cx of 100 and 1640 fF, the delay from CLK falling to the phase 2",
+        "switches, the slew rate, the hold after CLK rising and the fit to the calibration's",
+        "full-scale step.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -144,24 +216,70 @@ def write_rst(records, run_label, out):
             f"     - {record['baseline_ff']:.2f} at {record['baseline_rest']:g} fF",
             f"     - {'met' if met else 'missed'}",
         ]
+    lines += [
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - Loop crossover at 100 / 1640 fF (MHz)",
+        "     - Time constant scale",
+        "     - Delay to phase 2 (ns)",
+        "     - Lag (ns)",
+        "     - Slew rate (V/us)",
+        "     - Slewing ends at (x slew rate x tau)",
+        "     - Hold (ns)",
+    ]
+    for record in records:
+        lines += [
+            f"   * - {record['corner']}",
+            f"     - {record['loop_fc_low_mhz']:.2f} / {record['loop_fc_high_mhz']:.2f}",
+            f"     - {record['tau_scale']:.3f}",
+            f"     - {record['phase_delay_ns']:.2f}",
+            f"     - {record['settle_lag_ns']:.2f}",
+            f"     - {record['slew_v_per_us']:.1f}",
+            f"     - {record['slew_end']:.3f}",
+            f"     - {record['hold_ns']:.2f}",
+        ]
+    if curve:
+        lines += [
+            "",
+            f".. figure:: {curve.name}",
+            "",
+            f"   VOUT of the model and of the transistors through phase 2 of the full-scale point",
+            f"   at {CURVE_CORNER} with the {CURVE_REST_FF:g} fF rest, and their difference. The dotted lines are",
+            "   the instants that the model_settling row compares.",
+        ]
     out.write_text("\n".join(lines) + "\n")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff" / "ridcav.sim.model" / "spec" / "model")
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--runs", type=Path, default=SIM_RUNS,
+                        help="the model bench's folder of signoff sim runs, one folder a corner")
+    source.add_argument("--from-signoff", action="store_true",
+                        help=f"take the folders that a whole signoff run left in {SIGNOFF_RUNS.relative_to(ROOT)}")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "records")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "model_records.rst")
+    parser.add_argument("--curve", type=Path, default=ROOT / "doc" / "curve_model_settling.png")
     parser.add_argument("--run", required=True, help="the run that made the parameters, for the record")
     parser.add_argument("--corners", default=",".join(CORNERS))
     args = parser.parse_args()
+    runs = SIGNOFF_RUNS if args.from_signoff else args.runs
     records = []
+    curve = None
     for corner in args.corners.split(","):
-        parameters = read_parameters(args.runs / corner / "model_parameters.txt")
+        folder = corner_folder(runs, corner)
+        parameters = read_parameters(folder / "model_parameters.txt")
         record = corner_records(corner, parameters, args.work.resolve() / corner)
         print(" ".join(f"{name}={value}" for name, value in record.items()))
         records.append(record)
-    write_rst(records, args.run, args.out)
+        if corner == CURVE_CORNER:
+            settle_curve(parameters, folder, args.work.resolve() / corner, args.curve, args.run)
+            curve = args.curve
+            print(f"wrote {args.curve}")
+    write_rst(records, args.run, args.out, curve)
     print(f"wrote {args.out}")
 
 
