@@ -43,8 +43,12 @@ module ridcav_model #(
     localparam real PI = 3.141592653589793;
     localparam real ARRAY_FF = 63.0 * UNIT_FF + HALF_FF;
 
-    // VOUT is recomputed on this grid from CLK falling, so an instant on it reads exactly
+    // VOUT is recomputed on this grid from CLK falling, so an instant on it reads exactly.
+    // Once VOUT is within 1 uV of its level the step widens to 1 ns, which keeps long
+    // records fast and stays on the grid.
     localparam real STEP_NS = 0.25;
+    localparam real SETTLED_STEP_NS = 1.0;
+    localparam real SETTLED_V = 1.0e-6;
 
     real    clk_fall;
     real    target;
@@ -144,7 +148,8 @@ module ridcav_model #(
         while (!clk) begin
             target = conversion_level(cx_ff, code, half_charged);
             vout = clamp(phase2_level(target, $realtime - clk_fall, time_constant_ns(cx_ff)));
-            #(STEP_NS);
+            if (vout - target < SETTLED_V && target - vout < SETTLED_V) #(SETTLED_STEP_NS);
+            else #(STEP_NS);
         end
     end
 

@@ -155,6 +155,8 @@ def settle_curve(parameters, folder, work, out, run_label):
     errors.plot(times, differences, color="tab:red", linewidth=1)
     errors.axhline(SETTLE_LIMIT_PCT, color="0.3", linewidth=0.8)
     errors.axhline(-SETTLE_LIMIT_PCT, color="0.3", linewidth=0.8)
+    errors.text(times[-1], SETTLE_LIMIT_PCT + 0.15, f"row limit +-{SETTLE_LIMIT_PCT:g} % FS", ha="right",
+                fontsize=7, color="0.3")
     errors.set_ylim(-3, 3)
     errors.set_ylabel("model - transistors (% FS)")
     errors.set_xlabel("time after CLK falling (ns)")
@@ -164,7 +166,7 @@ def settle_curve(parameters, folder, work, out, run_label):
             axis.axvline(at, color="0.6", linestyle=":", linewidth=0.8)
     levels.legend(loc="lower right")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    out.write_bytes(render(figure, f"{run_label}; model bench folder {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}"))
+    out.write_bytes(render(figure, f"{run_label}; transistor waveform from the model bench at {CURVE_CORNER}"))
     plt.close(figure)
 
 

@@ -265,6 +265,21 @@ class Settling(unittest.TestCase):
         self.assertAlmostEqual(fit["TAU_SCALE"], 1.08, delta=0.002)
         self.assertLess(fit["fit_rms_mv"], 0.05)
 
+    def test_settling_parameters(self):
+        parameters = dict(LOOP_PARAMETERS)
+        cal = {"c0": 414.0, "vr1_a": 0.35}
+        tau = 1e3 / (2 * math.pi * model.crossover_mhz(parameters, 1454.0))
+        samples = [(at, model.phase2_level(1.18, 0.35, at, 1.05 * tau, 12.4, 2.7, 70.0, 0.56))
+                   for at in (20.0 + 0.5 * index for index in range(161))]
+        dynamics = {"slew_v_per_us": 70.0, "phase_delay_ns": 12.4, "hold_ns": 6.0, "level_v": 1.18}
+        settling = model.settling_parameters(parameters, cal, dynamics, samples, [23.0, 15.0])
+        self.assertAlmostEqual(settling["TAU_SCALE"], 1.05, delta=0.002)
+        self.assertAlmostEqual(settling["SETTLE_LAG_NS"], 2.7, delta=0.02)
+        self.assertEqual(settling["HOLD_NS"], 6.0)
+        self.assertEqual(settling["LOOP_FC_HIGH_MHZ"], 15.0)
+        with self.assertRaises(model.MeasureError):
+            model.settling_parameters(parameters, cal, dict(dynamics, hold_ns=-1.0), samples, [23.0, 15.0])
+
     def test_fit_without_samples(self):
         with self.assertRaises(model.MeasureError):
             model.fit_settling([(20.0, 0.5)], 1.15, 0.35, 10.0, 12.0, 60.0)
