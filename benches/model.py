@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: the real-number model, with its parameters from block runs at this corner,
-against the transistors over the Cx sweep at both ends of the rest range."""
+against the transistors over the Cx sweep at both ends of the rest range and through the
+phase 2 of the sweep's full-scale point."""
 
 import math
 import os
