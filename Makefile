@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl layout mim extract figures run test unit signoff results vr2-first crossings flow records curves clean
+.PHONY: all rtl layout mim extract figures run test unit signoff results vr2-first crossings flow records records-from-signoff curves clean
 
 all: rtl layout
 
@@ -102,14 +102,21 @@ flow:
 	$(PYTHON) benches/flow.py --out $(BUILD)/flow
 
 # records too long for the transistors, on the model with each corner's parameters
-# from the model bench; the table goes to doc/model_records.rst, and the logic bench's
-# corner cases to benches/logic_corners.svh
+# from the model bench; the table goes to doc/model_records.rst, the settling curve to
+# doc/curve_model_settling.png and the logic bench's corner cases to benches/logic_corners.svh
 RECORDS_RUN = make records on commit $$(git rev-parse --short HEAD) ($$(date -u +%Y-%m-%d))
 
-records: rtl
+records: rtl $(VENV)/bin/python
 	signoff sim signoff/ridcav.toml model --corner tt,ss_cold,ff_hot
-	$(PYTHON) scripts/model_records.py --work $(BUILD)/records --run "$(RECORDS_RUN)"
+	$(VENV)/bin/python scripts/model_records.py --work $(BUILD)/records --run "$(RECORDS_RUN)"
 	$(PYTHON) scripts/logic_corners.py --run "$(RECORDS_RUN)"
+
+# the same records from the model bench folders of the last whole signoff run
+SIGNOFF_RUN = signoff run on commit $$(git rev-parse --short HEAD), records made $$(date -u +%Y-%m-%d)
+
+records-from-signoff: rtl $(VENV)/bin/python
+	$(VENV)/bin/python scripts/model_records.py --from-signoff --work $(BUILD)/records --run "$(SIGNOFF_RUN)"
+	$(PYTHON) scripts/logic_corners.py --runs $(BUILD)/signoff/ridcav/spec/model --run "$(SIGNOFF_RUN)"
 
 clean:
 	rm -rf $(BUILD)
