@@ -380,6 +380,25 @@ Planted model and logic faults
    testbench then failed 168 of its 200 checks, every trim running to
    code 0 or 63.
 
+Model settled twice as fast as the transistors
+   The model's phase 2 time constant was 1 / (2 pi GBW beta), with GBW the
+   op-amp bench's open-loop crossover. That is 28.5 MHz at Cx 1640 fF at tt,
+   where the loop bench's phase 2 crossover is 15.0 MHz. The phase 2
+   switches also close 12.4 ns after CLK falling at tt and 17.1 ns at
+   ss_cold, against the model's 5 ns default, and VOUT holds 6.0 ns after
+   CLK rising, against 2 ns. The model bench compared settled values only,
+   so nothing saw it. The bench now runs the loop deck in phase 2 at both
+   ends of Cx, takes the delay, the slew rate and the hold from the
+   calibration's full-scale step, and fits the lag, the end of slewing and
+   the time-constant scale to that step. The row model_settling compares
+   VOUT partway into phase 2 on the sweep's own full-scale steps, which the
+   fit never sees.
+
+Hold not measurable on the sweep
+   The sweep's runs end 5 ns after CLK rising, but VOUT holds for 6 ns at tt
+   and 9 ns at ss_cold. The hold is taken from the calibration run, which
+   goes on past the step's period.
+
 Phase 2 taken to start 4.5 ns after CLK falling
    The delay from CLK rising to the end of phase 2 (4.5 to 9.4 ns) had been
    taken for the start of phase 2 too. After CLK falls, phase 1 ends first
