@@ -158,23 +158,27 @@ stored.
 
 ## Timing
 
-The phases follow CLK through a delay of 4.5 to 9.4 ns over the corners, mismatch and the supply and
-temperature ends (phases bench of the run above), on both edges alike, so phase 2 keeps its length (240
-to 246 ns at 2 MS/s). VOUT is therefore held after CLK rises: it stays within 0.1%
+The phases follow CLK through an RC delay, so phase 2 ends 4.5 to 9.4 ns after CLK rises over the
+corners, mismatch and the supply and temperature ends (phases bench of the run above), and keeps its
+length (240 to 246 ns at 2 MS/s). After CLK falls, phase 1 ends first and the non-overlap follows, so
+phase 2 starts PHASE2_RANGE after CLK falls (rows phase2_delay and phase2_delay_extremes, at least
+8 ns). VOUT is therefore held after CLK rises: it stays within 0.1%
 of the span for at least 4.6 ns after CLK's 50% point in the run above (rows vout_hold, against 2 ns).
 The ADC's sampling switch should open within 2 ns of CLK's 50% point; the benches open it 1 ns after.
 The comparator decides on CLK rising itself, while VOUT is held. CODE may change at CLK falling, because
-the code acts only in phase 2, which starts after the delay.
+the code acts only in phase 2. The trim logic's flow captures CODE and TRIM on a virtual clock 8 ns after
+CLK falls, less a 2 ns margin for the array's inverters and wiring, so they must settle within 6 ns of
+CLK falling (row trim_code_phase2_slack).
 
 ## Design
 
 | Quantity | Value |
 |---|---|
-| CF | 10 MIM units of 7.25 x 7.25 um, with the extracted fringe and wiring about 1170 fF at tt |
+| CF | 10 MIM units of 7.45 x 7.45 um (115.9 fF each on the kit's model at tt) and about 12 fF of wiring, 1171 fF at tt |
 | CR unit | 2.30 x 2.30 um MIM, 12.0 fF at tt (14.4 fF high, 9.9 fF low) |
 | Half unit (TRIM) | 1.58 x 1.58 um MIM, 6.0 fF at tt |
 | Op-amp | two-stage Miller, pfet_01v8_lvt input pair of 120/1.5 um, 160 uA tail, 270 uA second stage, Cc 1.87 pF with a 1.4 kohm nulling resistor |
-| Bias | constant-gm beta multiplier (K = 4) on res_high_po, about 8 uA a branch, with start-up |
+| Bias | constant-gm beta multiplier (K = 4) on an n+ diffusion resistor (res_generic_nd, 0.5 x 44 um in two halves), 7.6 uA a branch at tt and 6.8 to 8.4 uA over the corners, with start-up |
 | Clock delay | res_high_po 0.35 x 40 um and an 8 x 8 um MIM between balanced inverters |
 | Reset switch | nfet_01v8 10/0.15 um on the early phase PH1E |
 | CF to VOUT switch | transmission gate of nfet_01v8_lvt 20/0.15 um and pfet_01v8_lvt 40/0.35 um |
@@ -205,9 +209,12 @@ datasheet).
     make test        # unit tests, then `signoff run` on signoff/ridcav_core.toml and signoff/ridcav.toml, then prints signoff/pending
     make results     # the README's tables from the last signoff runs
     make crossings   # each block's shortest bench once at the crossings; writes its table into doc/design_notes.rst
+    make mim         # one unit of each MIM type drawn and extracted alone, against the kit's model
     make figures     # the picture of the drawn core
     make curves      # the datasheet's curves (VOUT against Cx, settling, loop gain) from runs on the extracted core
-    make records     # linearity in 1 fF steps and a trim at every rest, on the model with each corner's parameters
+    make records     # linearity in 1 fF steps, a trim at every rest and the phase 2 settling, on the model with each
+                     # corner's parameters; also writes the logic testbench's corner cases
+    make records-from-signoff  # the same, from the model bench folders of the last whole signoff run
     make flow        # the trim logic through the stock OpenROAD flow, into build/flow
 
 `make run` prints the trimmed code for a 315 fF rest, then VOUT for Cx from the rest to the rest plus
@@ -224,7 +231,7 @@ that failed is on the list of open items, signoff/pending, which `make test` pri
 | Folder | Contents |
 |---|---|
 | ip | the five blocks and the top level, hand-written SPICE |
-| layout | the core's layout script (klayout.db) |
+| layout | one klayout.db script a drawn block and their shared module (layers, Magic's device generators, rings, MIM units) |
 | rtl | the trim logic and the converter's real-number model, SystemVerilog |
 | flow | the trim logic's OpenROAD-flow-scripts configuration, constraints and driver script |
 | benches | the benches (ngspice decks; the trim, model, logic and flow benches as Python commands around ngspice, Icarus and the flow; the model's and the logic's testbenches) and the crossing corners |
