@@ -97,16 +97,23 @@ and these rows:
 
 | Cell | Size (um) | Area (um2) | Matching |
 |---|---|---|---|
-| ridcav_bias | 26.8 x 20.7 | 554 | 1:4 NMOS pair interdigitated with dummies, PMOS mirror A B B A with dummies |
+| ridcav_bias | 27.0 x 25.7 | 693 | 1:4 NMOS pair interdigitated with dummies, PMOS mirror A B B A with dummies, the diffusion resistor in two equal halves |
 | ridcav_opamp | 64.0 x 63.5 | 4063 | input pair in common centroid over two rows (ABBA / BAAB) with end dummies, NMOS mirror ABBAABBA with dummies, Cc as one 3 x 1 array |
-| ridcav_switches | 167.1 x 58.4 | 9750 | CF as a 5 x 2 array inside a ring of 18 dummy units, the two non-overlap RC delays drawn alike |
+| ridcav_switches | 163.1 x 58.4 | 9515 | CF as a 5 x 2 array inside a ring of 18 dummy units, the two non-overlap RC delays drawn alike |
 
-The picture is made by `make figures` (scripts/layout_png.py). The layout is one klayout.db script,
-layout/ridcav_core.py, which places the kit's Magic device generators' output and draws every wire. On
-SNS the extraction adds 9.4 fF to VSS, 1.9 fF to VOUT and 0.4 fF to PH1E in the switch block, and 44 fF
-in the op-amp (mostly the input pair's own gate-to-source and drain overlap). Another 72 fF lies
-between SNS and CF's other plate, which adds to CF itself, and the CF units are sized for it (see the
-design notes).
+The picture is made by `make figures` (scripts/layout_png.py). Each block is drawn by its own klayout.db
+script in layout/, which places the kit's Magic device generators' output and draws every wire, on a
+shared module for layers, rings, terminals and MIM units. On SNS the extraction adds 6.3 fF to VSS,
+1.9 fF to VOUT and 0.4 fF to PH1E in the switch block, and 44 fF in the op-amp (mostly the input pair's
+own gate-to-source and drain overlap). Another 13.8 fF lies between SNS and CF's other plate, from the
+SNS bus over the CFR plate, and adds to CF itself.
+
+Every MIM capacitor is drawn with metal4 only over a row of two via3 cuts at one edge of its top plate.
+Magic's extraction for the kit counts metal4 over a top plate as capacitance to the bottom plate, which
+is not there in silicon. With the generator's full metal4 plate that excess was 4.7% of a CF unit and
+4.4% of a Cc unit. Drawn this way it is 0.18 fF a unit (`make mim`, table in the design notes), 1.8 fF of
+the extracted CF. CF is sized from the kit's model plus the wiring outside the devices, so the span
+expected in silicon is the extracted span times CF extracted / (CF extracted - 1.8 fF): SPAN_SILICON.
 
 ## CI time
 
