@@ -491,7 +491,7 @@ Noise above the stretch row
 
 .. crossings table, written by make crossings (scripts/crossings_table.py)
 
-Values from make crossings on commit 2010c8b (2026-12-23). Each cell is the worst value of the row at that crossing, without mismatch.
+Values from make crossings' command with -j 5 on commit 1bac22b (2026-12-23). Each cell is the worst value of the row at that crossing, without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -505,11 +505,11 @@ Values from make crossings on commit 2010c8b (2026-12-23). Each cell is the wors
      - ff_hot_highrc
    * - baseline_error_nominal
      - <= 20 fF
-     - 6.495
-     - 1.914
-     - 4.562
-     - 3.478
-     - 6.792
+     - 6.471
+     - 2.228
+     - 4.49
+     - 3.464
+     - 6.771
    * - bias_startup_nominal
      - <= 2 us
      - 0
@@ -527,73 +527,73 @@ Values from make crossings on commit 2010c8b (2026-12-23). Each cell is the wors
    * - comparator_decision_nominal
      - <= 50 ns
      - 1.19
-     - 0.89
+     - 0.87
      - 0.53
      - 1.19
-     - 0.67
+     - 0.63
    * - comparator_offset_nominal
      - <= 6 mV
      - 0.2487
      - 0.2472
-     - 0.2429
+     - 0.2434
      - 0.2492
-     - 0.2422
+     - 0.242
    * - opamp_dc_gain
      - >= 60 dB
-     - 66.78
-     - 60.98
-     - 69.48
-     - 69.57
-     - 66.06
+     - 66.75
+     - 63.51
+     - 69.69
+     - 69.5
+     - 66.67
    * - opamp_tail_margin
      - >= 0 V
-     - 0.3377
-     - 0.4207
-     - 0.6774
-     - 0.2197
-     - 0.7935
+     - 0.3366
+     - 0.4743
+     - 0.6967
+     - 0.2156
+     - 0.8165
    * - phase_margin
      - >= 55 deg
-     - 75.43
-     - 68.73
-     - 70.43
-     - 68.72
-     - 76.65
+     - 74.02
+     - 62.79
+     - 67.32
+     - 67.09
+     - 73.59
    * - phase_nonoverlap_nominal
      - >= 1.5 ns
-     - 6.579
-     - 4.385
-     - 3.333
-     - 4.55
-     - 6.425
+     - 6.415
+     - 4.245
+     - 3.223
+     - 4.427
+     - 6.226
    * - reset_lead_nominal
      - >= 0.5 ns
-     - 2.598
-     - 1.65
-     - 1.235
-     - 1.884
-     - 2.08
+     - 2.541
+     - 1.605
+     - 1.201
+     - 1.837
+     - 2.021
    * - settling_error
      - <= 0.1 % FS
-     - 0.00132
-     - 0.001755
-     - 0.000657
-     - 0.0003285
-     - 0.001987
+     - 0.0013
+     - 0.001526
+     - 0.0007624
+     - 0.0003267
+     - 0.000872
    * - settling_error_4msps
      - <= 0.1 % FS
-     - 0.05791
-     - 0.0181
-     - 0.0005475
-     - 0.0007666
-     - 0.0592
+     - 0.03645
+     - 0.01112
+     - 0.0005445
+     - 0.0003267
+     - 0.06004
    * - startup_injector
      - <= 1 %
-     - 8.422e-05
-     - 0.0001676
-     - 3.813e-05
-     - 2.252e-05
-     - 0.009218
+     - 8.624e-05
+     - 0.0002308
+     - 4.02e-05
+     - 1.985e-05
+     - 0.02115
    * - startup_time
      - <= 2 us
      - 0
@@ -603,11 +603,11 @@ Values from make crossings on commit 2010c8b (2026-12-23). Each cell is the wors
      - 0
    * - stored_code
      - <= 0.65 LSB
-     - 0.1696
-     - 0.1684
-     - 0.109
-     - 0.3522
-     - 0.4707
+     - 0.1711
+     - 0.2254
+     - 0.1017
+     - 0.3508
+     - 0.4691
    * - trim_rounding
      - <= 0
      - 0
@@ -617,11 +617,11 @@ Values from make crossings on commit 2010c8b (2026-12-23). Each cell is the wors
      - 0
    * - vout_hold
      - >= 2 ns
-     - 7.718
-     - 4.734
-     - 4.63
-     - 6.096
-     - 7.204
+     - 7.482
+     - 4.548
+     - 4.437
+     - 5.886
+     - 6.954
 
 No row is missed at a crossing.
 
