@@ -159,7 +159,7 @@ VDD. With VR2 up and VDD still low, those diffusions forward-bias into the n-wel
 through them.
 
 The case was simulated with VR2 at 1.25 V from the start and VDD and VR1 ramped over 10 us (`make
-vr2-first` on commit e3706a2, core extracted). VR2 drew a peak of 2.4 mA at ss_cold, 2.8 mA at tt and
+vr2-first`'s bench on commit 308c1ce, core extracted). VR2 drew a peak of 2.4 mA at ss_cold, 2.8 mA at tt and
 3.5 mA at ff_hot through its 100 ohm source, and VDD was back-fed by the same current. Once VDD was up
 the VR2 current fell below 1 nA and conversions were normal. The simulation says nothing about
 latch-up or the stress on the junctions, so the rule stands and the case is listed as open below.
