@@ -33,6 +33,12 @@ CALIBRATION_PERIODS = 6
 # each point of a sweep: two conversions to settle, the third sampled
 SWEEP_PERIODS = 3
 
+# settling calibrations: the calibration step's charge at both ends of the code range, the
+# second conversion kept, the run long enough past CLK rising for the hold
+SETTLE_CODES = (0, 63)
+SETTLE_PERIODS = 2
+SETTLE_TAIL_NS = 30.0
+
 # phase 2 loop runs at the ends of Cx, each with the code that keeps VOUT inside its range
 LOOP_CASES = ((100.0, 0), (1640.0, 63))
 
@@ -43,7 +49,7 @@ SETTLE_TIMES_NS = (30.0, 60.0, 120.0, 125.5)
 # the hold row's band, 0.1% of the 0.8 V span
 HOLD_BAND_V = 0.0008
 
-# the settling fit: the calibration's full-scale step, sampled every 0.5 ns
+# the settling fit: each settling calibration's full-scale step, sampled every 0.5 ns
 FIT_WINDOW_NS = (20.0, 100.0)
 FIT_STEP_NS = 0.5
 FIT_STARTS = ((2.0, 0.7, 1.0), (3.5, 0.5, 1.05), (1.0, 1.0, 0.95))
@@ -52,7 +58,9 @@ FIT_ITERATIONS = 600
 # what the model takes at compile time, besides VDD_V and PERIOD_NS
 MODEL_KEYS = ("CF_FF", "UNIT_FF", "HALF_FF", "OFFSET_FF", "SNS_FF", "GAIN_LOW_DB", "GAIN_HIGH_DB",
               "LOOP_CX_LOW_FF", "LOOP_FC_LOW_MHZ", "LOOP_CX_HIGH_FF", "LOOP_FC_HIGH_MHZ",
-              "TAU_SCALE", "SLEW_V_PER_US", "SLEW_END", "PHASE_DELAY_NS", "SETTLE_LAG_NS",
+              "SETTLE_CX_LOW_FF", "SETTLE_CX_HIGH_FF", "TAU_SCALE_LOW", "TAU_SCALE_HIGH",
+              "SLEW_LOW_V_PER_US", "SLEW_HIGH_V_PER_US", "SLEW_END_LOW", "SLEW_END_HIGH",
+              "SETTLE_LAG_LOW_NS", "SETTLE_LAG_HIGH_NS", "PHASE_DELAY_NS",
               "CMP_OFFSET_MV", "CMP_DELAY_NS", "HOLD_NS", "VR1_V", "VR2_V")
 
 WAVE_COLUMNS = ["time", "v(vout)", "v(clk)", "v(xdut.xcore.ph2)", "v(xdut.xcore.ph2b)"]
@@ -92,6 +100,30 @@ meas tran vd find v(adc_c) at={sample(HALF_PERIOD)}
 set wr_singlescale
 set wr_vecnames
 wrdata calibration_wave.txt v(VOUT) v(CLK) v(xdut.xcore.PH2) v(xdut.xcore.PH2B)
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
+def settle_calibration_deck(header, netlist, root, code):
+    """A full-scale phase 2 with Cx = 1040 fF + 30 fF + code CR units from the kit's MIM
+    values at this corner, the calibration step's charge at another code and Cx."""
+    lines = [converter.common_deck(f"Ridcav model settling calibration, code {code}", header, netlist, root)]
+    lines.append(".param unit_cr={sw_cap_mim_ca*pow(2.3+sw_cap_mim_dw*1e6, 2)}")
+    lines.append(f".param csensor={{{code}*unit_cr+30f+{STEP_FF:g}f}}")
+    lines.append("vcsensor csensor_flag 0 {csensor*1e15}")
+    lines.append("vtrim trim_drv 0 0")
+    for bit in range(6):
+        lines.append(f"vcode{bit} code{bit}_drv 0 {'{vdd}' if (code >> bit) & 1 else '0'}")
+    lines.append(f"""
+.control
+save v(csensor_flag) v(VOUT) v(CLK) v(xdut.xcore.PH2) v(xdut.xcore.PH2B)
+tran 1n {ns(SETTLE_PERIODS * PERIOD_NS + SETTLE_TAIL_NS)}
+meas tran cx find v(csensor_flag) at=1n
+set wr_singlescale
+set wr_vecnames
+wrdata settle_calibration_{code}.txt v(VOUT) v(CLK) v(xdut.xcore.PH2) v(xdut.xcore.PH2B)
 .endc
 .end
 """)
@@ -478,20 +510,35 @@ def settling_error_pct_fs(model, transistors, span):
     return 100 * max(abs(a - b) for a, b in zip(model, transistors)) / span
 
 
-def settling_parameters(parameters, cal, dynamics, samples, loops):
-    """The model's settling terms from the calibration's step and the two loop runs."""
+def settling_parameters(parameters, cal, dynamics, steps, loops):
+    """The model's settling terms from the two loop runs and the settling calibrations.
+
+    dynamics is the calibration step's, for the switches' delay and the hold; steps holds
+    (Cx, dynamics, samples) of the low and the high settling calibration, each fitted with
+    the time constant that the loop crossover gives at its own Cx.
+    """
     (low_cx, _), (high_cx, _) = LOOP_CASES
     settling = {"LOOP_CX_LOW_FF": low_cx, "LOOP_FC_LOW_MHZ": loops[0],
                 "LOOP_CX_HIGH_FF": high_cx, "LOOP_FC_HIGH_MHZ": loops[1],
-                "SLEW_V_PER_US": dynamics["slew_v_per_us"], "PHASE_DELAY_NS": dynamics["phase_delay_ns"],
-                "HOLD_NS": dynamics["hold_ns"]}
+                "PHASE_DELAY_NS": dynamics["phase_delay_ns"], "HOLD_NS": dynamics["hold_ns"]}
+    for end, (cx, step, _) in zip(("LOW", "HIGH"), steps):
+        settling[f"SETTLE_CX_{end}_FF"] = cx
+        settling[f"SLEW_{end}_V_PER_US"] = step["slew_v_per_us"]
     if not all(value > 0 for value in settling.values()):
         raise MeasureError(f"settling terms not all positive: {settling}")
-    step_cx = cal["c0"] + STEP_FF
-    tau = 1e3 / (2 * math.pi * crossover_mhz(dict(parameters, **settling), step_cx))
-    fit = fit_settling(samples, dynamics["level_v"], cal["vr1_a"], tau, dynamics["phase_delay_ns"],
-                       dynamics["slew_v_per_us"])
-    settling.update(fit)
+    if not settling["SETTLE_CX_HIGH_FF"] > settling["SETTLE_CX_LOW_FF"] + 100:
+        raise MeasureError(f"settling calibrations at {settling['SETTLE_CX_LOW_FF']:.4g} and "
+                           f"{settling['SETTLE_CX_HIGH_FF']:.4g} fF")
+    loop = dict(parameters, **settling)
+    rms = []
+    for end, (cx, step, samples) in zip(("LOW", "HIGH"), steps):
+        tau = 1e3 / (2 * math.pi * crossover_mhz(loop, cx))
+        fit = fit_settling(samples, step["level_v"], cal["vr1_a"], tau, dynamics["phase_delay_ns"],
+                           step["slew_v_per_us"])
+        settling.update({f"SETTLE_LAG_{end}_NS": fit["SETTLE_LAG_NS"], f"SLEW_END_{end}": fit["SLEW_END"],
+                         f"TAU_SCALE_{end}": fit["TAU_SCALE"]})
+        rms.append(fit["fit_rms_mv"])
+    settling["fit_rms_mv"] = max(rms)
     return settling
 
 
@@ -558,12 +605,19 @@ def main():
     loops = [parse_measures(run_ngspice(loop_deck(header, netlist, root, cx, code), f"loop_{cx:g}", run_dir),
                             ["crossover_mhz"])["crossover_mhz"] for cx, code in LOOP_CASES]
 
-    # settling terms from the calibration's full-scale step
+    steps = []
+    for code in SETTLE_CODES:
+        log = run_ngspice(settle_calibration_deck(header, netlist, root, code), f"settle_calibration_{code}", run_dir)
+        cx = parse_measures(log, ["cx"])["cx"]
+        wave = read_wave(run_dir / f"settle_calibration_{code}.txt", WAVE_COLUMNS)
+        step = phase2_dynamics(wave, SETTLE_PERIODS - 1, vdd)
+        steps.append((cx, step, phase2_samples(wave, step["clk_fall_s"], FIT_WINDOW_NS, FIT_STEP_NS)))
+
+    # settling terms at both ends of the code range, the switches' delay and the hold from
+    # the calibration's step
     parameters = model_parameters(cal, opamp, comparator)
-    wave = read_wave(run_dir / "calibration_wave.txt", WAVE_COLUMNS)
-    dynamics = phase2_dynamics(wave, STEP_PERIOD, vdd)
-    samples = phase2_samples(wave, dynamics["clk_fall_s"], FIT_WINDOW_NS, FIT_STEP_NS)
-    settling = settling_parameters(parameters, cal, dynamics, samples, loops)
+    dynamics = phase2_dynamics(read_wave(run_dir / "calibration_wave.txt", WAVE_COLUMNS), STEP_PERIOD, vdd)
+    settling = settling_parameters(parameters, cal, dynamics, steps, loops)
     fit_rms_mv = settling.pop("fit_rms_mv")
     parameters.update(settling)
     write_parameters(run_dir / "model_parameters.txt", dict(parameters, VDD_V=vdd))

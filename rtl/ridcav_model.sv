@@ -5,28 +5,36 @@
 // x (VR2 - VR1), reduced by the finite loop gain and by the settling left at CLK rising,
 // where the comparator decides against VR1 when TRIM is high. VOUT leaves VR1 once the
 // phase 2 switches close, slews, and then settles with the loop's time constant at this Cx.
+// The lag, the slew rate, the end of slewing and the time constant's scale are linear in Cx
+// between the two settling calibrations.
 // The sensor between EXC and SNS is the real input cx_ff; analog pins are volts,
 // capacitors femtofarads.
 module ridcav_model #(
-    parameter real CF_FF            = 1170.0,  // feedback capacitor
-    parameter real UNIT_FF          = 12.0,    // CR unit
-    parameter real HALF_FF          = 6.0,     // half unit, charged while TRIM is high
-    parameter real OFFSET_FF        = 10.0,    // fixed offset referred to Cx (switch injection)
-    parameter real SNS_FF           = 600.0,   // SNS to ground besides Cx and the array
-    parameter real GAIN_LOW_DB      = 69.0,    // op-amp DC gain, VOUT at 0.35 V
-    parameter real GAIN_HIGH_DB     = 70.0,    // op-amp DC gain, VOUT at 1.29 V
-    parameter real LOOP_CX_LOW_FF   = 100.0,   // Cx of the first phase 2 loop run
-    parameter real LOOP_FC_LOW_MHZ  = 22.9,    // phase 2 loop crossover there
-    parameter real LOOP_CX_HIGH_FF  = 1640.0,  // Cx of the second phase 2 loop run
-    parameter real LOOP_FC_HIGH_MHZ = 15.0,    // phase 2 loop crossover there
-    parameter real TAU_SCALE        = 1.0,     // settling time constant over 1 / (2 pi crossover)
-    parameter real SLEW_V_PER_US    = 70.0,    // VOUT's slew rate in phase 2
-    parameter real SLEW_END         = 1.0,     // error where slewing ends, over slew rate x time constant
-    parameter real PHASE_DELAY_NS   = 12.4,    // CLK falling to the phase 2 switches
-    parameter real SETTLE_LAG_NS    = 2.0,     // phase 2 switches to the start of the slew
-    parameter real CMP_OFFSET_MV    = 0.0,     // comparator trip above VR1
-    parameter real CMP_DELAY_NS     = 1.5,     // CLK rising to CMP
-    parameter real HOLD_NS          = 4.0      // VOUT kept after CLK rising
+    parameter real CF_FF              = 1170.0,    // feedback capacitor
+    parameter real UNIT_FF            = 12.0,      // CR unit
+    parameter real HALF_FF            = 6.0,       // half unit, charged while TRIM is high
+    parameter real OFFSET_FF          = 10.0,      // fixed offset referred to Cx (switch injection)
+    parameter real SNS_FF             = 600.0,     // SNS to ground besides Cx and the array
+    parameter real GAIN_LOW_DB        = 69.0,      // op-amp DC gain, VOUT at 0.35 V
+    parameter real GAIN_HIGH_DB       = 70.0,      // op-amp DC gain, VOUT at 1.29 V
+    parameter real LOOP_CX_LOW_FF     = 100.0,     // Cx of the first phase 2 loop run
+    parameter real LOOP_FC_LOW_MHZ    = 22.9,      // phase 2 loop crossover there
+    parameter real LOOP_CX_HIGH_FF    = 1640.0,    // Cx of the second phase 2 loop run
+    parameter real LOOP_FC_HIGH_MHZ   = 15.0,      // phase 2 loop crossover there
+    parameter real SETTLE_CX_LOW_FF   = 1070.0,    // Cx of the first settling calibration
+    parameter real SETTLE_CX_HIGH_FF  = 1826.0,    // Cx of the second settling calibration
+    parameter real TAU_SCALE_LOW      = 1.0,       // settling time constant over 1 / (2 pi crossover)
+    parameter real TAU_SCALE_HIGH     = 1.0,
+    parameter real SLEW_LOW_V_PER_US  = 70.0,      // VOUT's slew rate in phase 2
+    parameter real SLEW_HIGH_V_PER_US = 70.0,
+    parameter real SLEW_END_LOW       = 1.0,       // error where slewing ends, over slew rate x time constant
+    parameter real SLEW_END_HIGH      = 1.0,
+    parameter real SETTLE_LAG_LOW_NS  = 2.0,       // phase 2 switches to the start of the slew
+    parameter real SETTLE_LAG_HIGH_NS = 2.0,
+    parameter real PHASE_DELAY_NS     = 12.4,      // CLK falling to the phase 2 switches
+    parameter real CMP_OFFSET_MV      = 0.0,       // comparator trip above VR1
+    parameter real CMP_DELAY_NS       = 1.5,       // CLK rising to CMP
+    parameter real HOLD_NS            = 4.0        // VOUT kept after CLK rising
 ) (
     input  real        vdd,
     input  real        vss,
@@ -89,22 +97,30 @@ module ridcav_model #(
                * (feedback_factor(cx) - beta_low) / (beta_high - beta_low);
     endfunction
 
+    function automatic real between_settling_calibrations(input real low, input real high, input real cx);
+        return low + (high - low) * (cx - SETTLE_CX_LOW_FF) / (SETTLE_CX_HIGH_FF - SETTLE_CX_LOW_FF);
+    endfunction
+
     function automatic real time_constant_ns(input real cx);
-        return TAU_SCALE * 1.0e3 / (2.0 * PI * crossover_mhz(cx));
+        return between_settling_calibrations(TAU_SCALE_LOW, TAU_SCALE_HIGH, cx)
+               * 1.0e3 / (2.0 * PI * crossover_mhz(cx));
     endfunction
 
     // VOUT a time after CLK falling: at VR1 until the switches close and the lag has passed,
-    // then slewing until the error is SLEW_END x slew rate x tau, then exponential
-    function automatic real phase2_level(input real level, input real elapsed_ns, input real tau_ns);
+    // then slewing until the error is the slew end x slew rate x tau, then exponential
+    function automatic real phase2_level(input real level, input real elapsed_ns, input real cx);
+        real tau_ns;
         real slew;
         real error;
         real handover;
         real slewing_ns;
         real moving_ns;
-        slew = SLEW_V_PER_US * 1.0e-3;
+        tau_ns = time_constant_ns(cx);
+        slew = between_settling_calibrations(SLEW_LOW_V_PER_US, SLEW_HIGH_V_PER_US, cx) * 1.0e-3;
         error = level - vr1;
-        handover = SLEW_END * slew * tau_ns;
-        moving_ns = elapsed_ns - PHASE_DELAY_NS - SETTLE_LAG_NS;
+        handover = between_settling_calibrations(SLEW_END_LOW, SLEW_END_HIGH, cx) * slew * tau_ns;
+        moving_ns = elapsed_ns - PHASE_DELAY_NS
+                    - between_settling_calibrations(SETTLE_LAG_LOW_NS, SETTLE_LAG_HIGH_NS, cx);
         if (moving_ns <= 0.0) return vr1;
         if (error > handover || error < -handover) begin
             slewing_ns = ((error > 0.0 ? error : -error) - handover) / slew;
@@ -130,7 +146,7 @@ module ridcav_model #(
 
     // end of phase 2: VOUT held for the ADC, the comparator decides
     always @(posedge clk) begin
-        settled = clamp(phase2_level(target, $realtime - clk_fall, time_constant_ns(cx_ff)));
+        settled = clamp(phase2_level(target, $realtime - clk_fall, cx_ff));
         vout = settled;
         cmp <= #(CMP_DELAY_NS) trim && (settled - vr1) * 1.0e3 > CMP_OFFSET_MV;
         #(HOLD_NS) if (clk) vout = vr1;
@@ -147,7 +163,7 @@ module ridcav_model #(
         clk_fall = $realtime;
         while (!clk) begin
             target = conversion_level(cx_ff, code, half_charged);
-            vout = clamp(phase2_level(target, $realtime - clk_fall, time_constant_ns(cx_ff)));
+            vout = clamp(phase2_level(target, $realtime - clk_fall, cx_ff));
             if (vout - target < SETTLED_V && target - vout < SETTLED_V) #(SETTLED_STEP_NS);
             else #(STEP_NS);
         end

@@ -86,8 +86,9 @@ def corner_records(corner, parameters, run_dir):
     image = bench.compile_model(ROOT, run_dir, parameters, parameters.get("VDD_V", 1.8))
     gain = (parameters["VR2_V"] - parameters["VR1_V"]) / parameters["CF_FF"]
     record = {"corner": corner, "unit_ff": parameters["UNIT_FF"], "offset_ff": parameters["OFFSET_FF"]}
-    for name in ("LOOP_FC_LOW_MHZ", "LOOP_FC_HIGH_MHZ", "TAU_SCALE", "PHASE_DELAY_NS", "SETTLE_LAG_NS",
-                 "SLEW_V_PER_US", "SLEW_END", "HOLD_NS"):
+    for name in ("LOOP_FC_LOW_MHZ", "LOOP_FC_HIGH_MHZ", "TAU_SCALE_LOW", "TAU_SCALE_HIGH", "PHASE_DELAY_NS",
+                 "SETTLE_LAG_LOW_NS", "SETTLE_LAG_HIGH_NS", "SLEW_LOW_V_PER_US", "SLEW_HIGH_V_PER_US",
+                 "SLEW_END_LOW", "SLEW_END_HIGH", "HOLD_NS"):
         if name not in parameters:
             raise MeasureError(f"the parameters of {corner} lack {name}: run the model bench again")
         record[name.lower()] = parameters[name]
@@ -225,22 +226,22 @@ def write_rst(records, run_label, out, curve):
         "",
         "   * - Corner",
         "     - Loop crossover at 100 / 1640 fF (MHz)",
-        "     - Time constant scale",
+        "     - Time constant scale, low / high Cx",
         "     - Delay to phase 2 (ns)",
-        "     - Lag (ns)",
-        "     - Slew rate (V/us)",
-        "     - Slewing ends at (x slew rate x tau)",
+        "     - Lag, low / high Cx (ns)",
+        "     - Slew rate, low / high Cx (V/us)",
+        "     - Slewing ends at, low / high Cx (x slew rate x tau)",
         "     - Hold (ns)",
     ]
     for record in records:
         lines += [
             f"   * - {record['corner']}",
             f"     - {record['loop_fc_low_mhz']:.2f} / {record['loop_fc_high_mhz']:.2f}",
-            f"     - {record['tau_scale']:.3f}",
+            f"     - {record['tau_scale_low']:.3f} / {record['tau_scale_high']:.3f}",
             f"     - {record['phase_delay_ns']:.2f}",
-            f"     - {record['settle_lag_ns']:.2f}",
-            f"     - {record['slew_v_per_us']:.1f}",
-            f"     - {record['slew_end']:.3f}",
+            f"     - {record['settle_lag_low_ns']:.2f} / {record['settle_lag_high_ns']:.2f}",
+            f"     - {record['slew_low_v_per_us']:.1f} / {record['slew_high_v_per_us']:.1f}",
+            f"     - {record['slew_end_low']:.3f} / {record['slew_end_high']:.3f}",
             f"     - {record['hold_ns']:.2f}",
         ]
     if curve:

@@ -266,19 +266,31 @@ class Settling(unittest.TestCase):
         self.assertLess(fit["fit_rms_mv"], 0.05)
 
     def test_settling_parameters(self):
+        # the two settling calibrations with known terms, each at its own Cx
         parameters = dict(LOOP_PARAMETERS)
         cal = {"c0": 414.0, "vr1_a": 0.35}
-        tau = 1e3 / (2 * math.pi * model.crossover_mhz(parameters, 1454.0))
-        samples = [(at, model.phase2_level(1.18, 0.35, at, 1.05 * tau, 12.4, 2.7, 70.0, 0.56))
-                   for at in (20.0 + 0.5 * index for index in range(161))]
+        steps = []
+        for cx, scale, lag, slew, slew_end in ((1070.0, 1.03, 2.6, 68.0, 0.54), (1826.0, 1.07, 2.9, 66.0, 0.57)):
+            tau = 1e3 / (2 * math.pi * model.crossover_mhz(parameters, cx))
+            samples = [(at, model.phase2_level(1.18, 0.35, at, scale * tau, 12.4, lag, slew, slew_end))
+                       for at in (20.0 + 0.5 * index for index in range(161))]
+            steps.append((cx, {"slew_v_per_us": slew, "level_v": 1.18}, samples))
         dynamics = {"slew_v_per_us": 70.0, "phase_delay_ns": 12.4, "hold_ns": 6.0, "level_v": 1.18}
-        settling = model.settling_parameters(parameters, cal, dynamics, samples, [23.0, 15.0])
-        self.assertAlmostEqual(settling["TAU_SCALE"], 1.05, delta=0.002)
-        self.assertAlmostEqual(settling["SETTLE_LAG_NS"], 2.7, delta=0.02)
+        settling = model.settling_parameters(parameters, cal, dynamics, steps, [23.0, 15.0])
+        self.assertAlmostEqual(settling["TAU_SCALE_LOW"], 1.03, delta=0.002)
+        self.assertAlmostEqual(settling["TAU_SCALE_HIGH"], 1.07, delta=0.002)
+        self.assertAlmostEqual(settling["SETTLE_LAG_LOW_NS"], 2.6, delta=0.02)
+        self.assertAlmostEqual(settling["SETTLE_LAG_HIGH_NS"], 2.9, delta=0.02)
+        self.assertAlmostEqual(settling["SLEW_END_HIGH"], 0.57, delta=0.01)
+        self.assertEqual(settling["SLEW_LOW_V_PER_US"], 68.0)
+        self.assertEqual(settling["SETTLE_CX_HIGH_FF"], 1826.0)
+        self.assertEqual(settling["PHASE_DELAY_NS"], 12.4)
         self.assertEqual(settling["HOLD_NS"], 6.0)
         self.assertEqual(settling["LOOP_FC_HIGH_MHZ"], 15.0)
         with self.assertRaises(model.MeasureError):
-            model.settling_parameters(parameters, cal, dict(dynamics, hold_ns=-1.0), samples, [23.0, 15.0])
+            model.settling_parameters(parameters, cal, dict(dynamics, hold_ns=-1.0), steps, [23.0, 15.0])
+        with self.assertRaises(model.MeasureError):
+            model.settling_parameters(parameters, cal, dynamics, [steps[0], steps[0]], [23.0, 15.0])
 
     def test_fit_without_samples(self):
         with self.assertRaises(model.MeasureError):
@@ -326,7 +338,7 @@ class Decks(unittest.TestCase):
             model.loop_deck("header.spice", "cells.spice", CASES / "model_loop_changed", 100.0, 0)
 
     def test_compile_lacks_keys(self):
-        parameters = {name: 1.0 for name in model.MODEL_KEYS if name != "SLEW_END"}
+        parameters = {name: 1.0 for name in model.MODEL_KEYS if name != "SLEW_END_LOW"}
         with self.assertRaises(model.MeasureError):
             model.compile_model(ROOT, CASES, parameters, 1.8)
 
