@@ -52,15 +52,15 @@ HOLD_BAND_V = 0.0008
 # the settling fit: each settling calibration's full-scale step, sampled every 0.5 ns
 FIT_WINDOW_NS = (20.0, 100.0)
 FIT_STEP_NS = 0.5
-FIT_STARTS = ((2.0, 0.7, 1.0), (3.5, 0.5, 1.05), (1.0, 1.0, 0.95))
-FIT_ITERATIONS = 600
+FIT_STARTS = ((2.0, 0.7, 1.0, 1.0), (3.5, 0.5, 1.05, 2.0), (1.0, 0.9, 0.95, 0.5), (2.5, 0.8, 1.0, 3.0))
+FIT_ITERATIONS = 800
 
 # what the model takes at compile time, besides VDD_V and PERIOD_NS
 MODEL_KEYS = ("CF_FF", "UNIT_FF", "HALF_FF", "OFFSET_FF", "SNS_FF", "GAIN_LOW_DB", "GAIN_HIGH_DB",
               "LOOP_CX_LOW_FF", "LOOP_FC_LOW_MHZ", "LOOP_CX_HIGH_FF", "LOOP_FC_HIGH_MHZ",
               "SETTLE_CX_LOW_FF", "SETTLE_CX_HIGH_FF", "TAU_SCALE_LOW", "TAU_SCALE_HIGH",
               "SLEW_LOW_V_PER_US", "SLEW_HIGH_V_PER_US", "SLEW_END_LOW", "SLEW_END_HIGH",
-              "SETTLE_LAG_LOW_NS", "SETTLE_LAG_HIGH_NS", "PHASE_DELAY_NS",
+              "SETTLE_LAG_LOW_NS", "SETTLE_LAG_HIGH_NS", "CORNER_LOW_NS", "CORNER_HIGH_NS", "PHASE_DELAY_NS",
               "CMP_OFFSET_MV", "CMP_DELAY_NS", "HOLD_NS", "VR1_V", "VR2_V")
 
 WAVE_COLUMNS = ["time", "v(vout)", "v(clk)", "v(xdut.xcore.ph2)", "v(xdut.xcore.ph2b)"]
@@ -308,10 +308,12 @@ def crossover_mhz(parameters, cx):
     return parameters["LOOP_FC_LOW_MHZ"] + share * (parameters["LOOP_FC_HIGH_MHZ"] - parameters["LOOP_FC_LOW_MHZ"])
 
 
-def phase2_level(level, start, elapsed_ns, tau_ns, delay_ns, lag_ns, slew_v_per_us, slew_end):
+def phase2_level(level, start, elapsed_ns, tau_ns, delay_ns, lag_ns, slew_v_per_us, slew_end, corner_ns):
     """VOUT at a time after CLK falling, as the model gives it: at its start until the
     switches close and the lag has passed, then slewing until the error is slew_end x
-    slew rate x tau, then exponential with tau."""
+    slew rate x tau, then the sum of two exponentials, with tau and with the corner's time
+    constant, that leaves the slew with its slope. A step too small to slew starts the same
+    two exponentials from rest."""
     slew = slew_v_per_us * 1e-3
     error = level - start
     handover = slew_end * slew * tau_ns
@@ -322,8 +324,12 @@ def phase2_level(level, start, elapsed_ns, tau_ns, delay_ns, lag_ns, slew_v_per_
         slewing = (abs(error) - handover) / slew
         if moving < slewing:
             return start + math.copysign(slew * moving, error)
-        return level - math.copysign(handover, error) * math.exp(-(moving - slewing) / tau_ns)
-    return level - error * math.exp(-moving / tau_ns)
+        after = moving - slewing
+        fast = (slew - handover / tau_ns) * tau_ns * corner_ns / (tau_ns - corner_ns)
+        return level - math.copysign((handover - fast) * math.exp(-after / tau_ns)
+                                     + fast * math.exp(-after / corner_ns), error)
+    return level - error * (tau_ns * math.exp(-moving / tau_ns) - corner_ns * math.exp(-moving / corner_ns)) \
+        / (tau_ns - corner_ns)
 
 
 def nelder_mead(cost, start, steps, iterations):
@@ -365,29 +371,32 @@ def nelder_mead(cost, start, steps, iterations):
 
 
 def fit_settling(samples, level, start, tau_ns, delay_ns, slew_v_per_us):
-    """Lag, end of slewing and time constant scale that bring the model's phase 2 onto a
-    transistor waveform, by least squares over its samples. tau_ns is the time constant
-    that the loop crossover gives at the waveform's Cx."""
+    """Lag, end of slewing, time constant scale and corner time constant that bring the
+    model's phase 2 onto a transistor waveform, by least squares over its samples. tau_ns
+    is the time constant that the loop crossover gives at the waveform's Cx. Slewing ends
+    no later than where the linear slope equals the slew rate, and the corner is at least
+    twice as fast as the settling."""
     if len(samples) < 10:
         raise MeasureError(f"{len(samples)} samples to fit")
 
     def cost(point):
-        lag, slew_end, scale = point
-        if slew_end <= 0 or scale <= 0:
+        lag, slew_end, scale, corner = point
+        if not (0 < slew_end <= 1 and scale > 0 and 0 < corner < 0.5 * scale * tau_ns):
             return math.inf
-        return sum((phase2_level(level, start, at, scale * tau_ns, delay_ns, lag, slew_v_per_us, slew_end)
+        return sum((phase2_level(level, start, at, scale * tau_ns, delay_ns, lag, slew_v_per_us, slew_end, corner)
                     - value) ** 2 for at, value in samples)
 
     best = None
     for first in FIT_STARTS:
-        point, value = nelder_mead(cost, first, (0.5, 0.1, 0.05), FIT_ITERATIONS)
+        point, value = nelder_mead(cost, first, (0.5, 0.1, 0.05, 0.3), FIT_ITERATIONS)
         if best is None or value < best[1]:
             best = (point, value)
-    (lag, slew_end, scale), value = best
+    (lag, slew_end, scale, corner), value = best
     rms = math.sqrt(value / len(samples))
-    if not (math.isfinite(rms) and 0.3 < scale < 3 and 0 < slew_end < 10 and -10 < lag < 50):
-        raise MeasureError(f"settling fit failed: lag {lag:.3g} ns, slew end {slew_end:.3g}, scale {scale:.3g}")
-    return {"SETTLE_LAG_NS": lag, "SLEW_END": slew_end, "TAU_SCALE": scale, "fit_rms_mv": rms * 1e3}
+    if not (math.isfinite(rms) and 0.3 < scale < 3 and 0 < slew_end <= 1 and -10 < lag < 50):
+        raise MeasureError(f"settling fit failed: lag {lag:.3g} ns, slew end {slew_end:.3g}, scale {scale:.3g}, "
+                           f"corner {corner:.3g} ns")
+    return {"SETTLE_LAG_NS": lag, "SLEW_END": slew_end, "TAU_SCALE": scale, "CORNER_NS": corner, "fit_rms_mv": rms * 1e3}
 
 
 def model_parameters(cal, opamp, comparator):
@@ -536,7 +545,7 @@ def settling_parameters(parameters, cal, dynamics, steps, loops):
         fit = fit_settling(samples, step["level_v"], cal["vr1_a"], tau, dynamics["phase_delay_ns"],
                            step["slew_v_per_us"])
         settling.update({f"SETTLE_LAG_{end}_NS": fit["SETTLE_LAG_NS"], f"SLEW_END_{end}": fit["SLEW_END"],
-                         f"TAU_SCALE_{end}": fit["TAU_SCALE"]})
+                         f"TAU_SCALE_{end}": fit["TAU_SCALE"], f"CORNER_{end}_NS": fit["CORNER_NS"]})
         rms.append(fit["fit_rms_mv"])
     settling["fit_rms_mv"] = max(rms)
     return settling

@@ -23,6 +23,8 @@ module model_tb #(
     parameter real SLEW_END_HIGH      = 1.0,
     parameter real SETTLE_LAG_LOW_NS  = 2.0,
     parameter real SETTLE_LAG_HIGH_NS = 2.0,
+    parameter real CORNER_LOW_NS      = 1.5,
+    parameter real CORNER_HIGH_NS     = 1.5,
     parameter real PHASE_DELAY_NS     = 12.4,
     parameter real CMP_OFFSET_MV      = 0.0,
     parameter real CMP_DELAY_NS       = 1.5,
@@ -58,6 +60,7 @@ module model_tb #(
         .SLEW_LOW_V_PER_US(SLEW_LOW_V_PER_US), .SLEW_HIGH_V_PER_US(SLEW_HIGH_V_PER_US),
         .SLEW_END_LOW(SLEW_END_LOW), .SLEW_END_HIGH(SLEW_END_HIGH),
         .SETTLE_LAG_LOW_NS(SETTLE_LAG_LOW_NS), .SETTLE_LAG_HIGH_NS(SETTLE_LAG_HIGH_NS),
+        .CORNER_LOW_NS(CORNER_LOW_NS), .CORNER_HIGH_NS(CORNER_HIGH_NS),
         .PHASE_DELAY_NS(PHASE_DELAY_NS),
         .CMP_OFFSET_MV(CMP_OFFSET_MV), .CMP_DELAY_NS(CMP_DELAY_NS), .HOLD_NS(HOLD_NS)
     ) converter (

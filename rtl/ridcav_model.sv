@@ -4,9 +4,10 @@
 // long for the transistors. Phase 2 ends with VOUT = VR1 + (Cx + offset + half - CR) / CF
 // x (VR2 - VR1), reduced by the finite loop gain and by the settling left at CLK rising,
 // where the comparator decides against VR1 when TRIM is high. VOUT leaves VR1 once the
-// phase 2 switches close, slews, and then settles with the loop's time constant at this Cx.
-// The lag, the slew rate, the end of slewing and the time constant's scale are linear in Cx
-// between the two settling calibrations.
+// phase 2 switches close, slews, and then settles with the loop's time constant at this Cx,
+// through a corner whose faster time constant keeps the slew's slope where slewing ends.
+// The lag, the slew rate, the end of slewing, the time constant's scale and the corner are
+// linear in Cx between the two settling calibrations and held beyond them.
 // The sensor between EXC and SNS is the real input cx_ff; analog pins are volts,
 // capacitors femtofarads.
 module ridcav_model #(
@@ -31,6 +32,8 @@ module ridcav_model #(
     parameter real SLEW_END_HIGH      = 1.0,
     parameter real SETTLE_LAG_LOW_NS  = 2.0,       // phase 2 switches to the start of the slew
     parameter real SETTLE_LAG_HIGH_NS = 2.0,
+    parameter real CORNER_LOW_NS      = 1.5,       // time constant of the corner from slew to settling
+    parameter real CORNER_HIGH_NS     = 1.5,
     parameter real PHASE_DELAY_NS     = 12.4,      // CLK falling to the phase 2 switches
     parameter real CMP_OFFSET_MV      = 0.0,       // comparator trip above VR1
     parameter real CMP_DELAY_NS       = 1.5,       // CLK rising to CMP
@@ -97,8 +100,14 @@ module ridcav_model #(
                * (feedback_factor(cx) - beta_low) / (beta_high - beta_low);
     endfunction
 
+    // Held at the nearer calibration outside their span: carried linearly down to the
+    // sweep's 100 fF, the corner's time constant turns negative and VOUT runs away.
     function automatic real between_settling_calibrations(input real low, input real high, input real cx);
-        return low + (high - low) * (cx - SETTLE_CX_LOW_FF) / (SETTLE_CX_HIGH_FF - SETTLE_CX_LOW_FF);
+        real share;
+        share = (cx - SETTLE_CX_LOW_FF) / (SETTLE_CX_HIGH_FF - SETTLE_CX_LOW_FF);
+        if (share < 0.0) share = 0.0;
+        if (share > 1.0) share = 1.0;
+        return low + share * (high - low);
     endfunction
 
     function automatic real time_constant_ns(input real cx);
@@ -107,27 +116,38 @@ module ridcav_model #(
     endfunction
 
     // VOUT a time after CLK falling: at VR1 until the switches close and the lag has passed,
-    // then slewing until the error is the slew end x slew rate x tau, then exponential
+    // then slewing until the error is the slew end x slew rate x tau, then two exponentials
+    // that leave the slew with its slope; a step too small to slew starts them from rest
     function automatic real phase2_level(input real level, input real elapsed_ns, input real cx);
         real tau_ns;
+        real corner_ns;
         real slew;
         real error;
+        real magnitude;
         real handover;
         real slewing_ns;
         real moving_ns;
+        real after_ns;
+        real fast;
         tau_ns = time_constant_ns(cx);
+        corner_ns = between_settling_calibrations(CORNER_LOW_NS, CORNER_HIGH_NS, cx);
         slew = between_settling_calibrations(SLEW_LOW_V_PER_US, SLEW_HIGH_V_PER_US, cx) * 1.0e-3;
         error = level - vr1;
+        magnitude = error > 0.0 ? error : -error;
         handover = between_settling_calibrations(SLEW_END_LOW, SLEW_END_HIGH, cx) * slew * tau_ns;
         moving_ns = elapsed_ns - PHASE_DELAY_NS
                     - between_settling_calibrations(SETTLE_LAG_LOW_NS, SETTLE_LAG_HIGH_NS, cx);
         if (moving_ns <= 0.0) return vr1;
-        if (error > handover || error < -handover) begin
-            slewing_ns = ((error > 0.0 ? error : -error) - handover) / slew;
+        if (magnitude > handover) begin
+            slewing_ns = (magnitude - handover) / slew;
             if (moving_ns < slewing_ns) return vr1 + (error > 0.0 ? slew : -slew) * moving_ns;
-            return level - (error > 0.0 ? handover : -handover) * $exp(-(moving_ns - slewing_ns) / tau_ns);
+            after_ns = moving_ns - slewing_ns;
+            fast = (slew - handover / tau_ns) * tau_ns * corner_ns / (tau_ns - corner_ns);
+            return level - (error > 0.0 ? 1.0 : -1.0)
+                   * ((handover - fast) * $exp(-after_ns / tau_ns) + fast * $exp(-after_ns / corner_ns));
         end
-        return level - error * $exp(-moving_ns / tau_ns);
+        return level - error * (tau_ns * $exp(-moving_ns / tau_ns) - corner_ns * $exp(-moving_ns / corner_ns))
+               / (tau_ns - corner_ns);
     endfunction
 
     function automatic real clamp(input real level);

@@ -88,7 +88,7 @@ def corner_records(corner, parameters, run_dir):
     record = {"corner": corner, "unit_ff": parameters["UNIT_FF"], "offset_ff": parameters["OFFSET_FF"]}
     for name in ("LOOP_FC_LOW_MHZ", "LOOP_FC_HIGH_MHZ", "TAU_SCALE_LOW", "TAU_SCALE_HIGH", "PHASE_DELAY_NS",
                  "SETTLE_LAG_LOW_NS", "SETTLE_LAG_HIGH_NS", "SLEW_LOW_V_PER_US", "SLEW_HIGH_V_PER_US",
-                 "SLEW_END_LOW", "SLEW_END_HIGH", "HOLD_NS"):
+                 "SLEW_END_LOW", "SLEW_END_HIGH", "CORNER_LOW_NS", "CORNER_HIGH_NS", "HOLD_NS"):
         if name not in parameters:
             raise MeasureError(f"the parameters of {corner} lack {name}: run the model bench again")
         record[name.lower()] = parameters[name]
@@ -231,6 +231,7 @@ def write_rst(records, run_label, out, curve):
         "     - Lag, low / high Cx (ns)",
         "     - Slew rate, low / high Cx (V/us)",
         "     - Slewing ends at, low / high Cx (x slew rate x tau)",
+        "     - Corner, low / high Cx (ns)",
         "     - Hold (ns)",
     ]
     for record in records:
@@ -242,6 +243,7 @@ def write_rst(records, run_label, out, curve):
             f"     - {record['settle_lag_low_ns']:.2f} / {record['settle_lag_high_ns']:.2f}",
             f"     - {record['slew_low_v_per_us']:.1f} / {record['slew_high_v_per_us']:.1f}",
             f"     - {record['slew_end_low']:.3f} / {record['slew_end_high']:.3f}",
+            f"     - {record['corner_low_ns']:.2f} / {record['corner_high_ns']:.2f}",
             f"     - {record['hold_ns']:.2f}",
         ]
     if curve:

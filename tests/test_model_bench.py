@@ -233,18 +233,29 @@ LOOP_PARAMETERS = {"CF_FF": 1170.0, "UNIT_FF": 12.0, "HALF_FF": 6.0, "SNS_FF": 6
 
 class Settling(unittest.TestCase):
     def test_level_known_answer(self):
-        # 0.8 V up, 50 V/us, tau 10 ns, handover at 0.3 V after 10 ns of slewing
+        # 0.8 V up, 50 V/us, tau 10 ns, handover at 0.3 V after 10 ns of slewing, corner 2 ns
+        # whose part is (0.05 - 0.03) x 10 x 2 / 8 = 0.05 V
         level = model.phase2_level
-        self.assertAlmostEqual(level(1.15, 0.35, 14.0, 10.0, 12.0, 2.0, 50.0, 0.6), 0.35)
-        self.assertAlmostEqual(level(1.15, 0.35, 19.0, 10.0, 12.0, 2.0, 50.0, 0.6), 0.60)
-        self.assertAlmostEqual(level(1.15, 0.35, 24.0, 10.0, 12.0, 2.0, 50.0, 0.6), 0.85)
-        self.assertAlmostEqual(level(1.15, 0.35, 34.0, 10.0, 12.0, 2.0, 50.0, 0.6), 1.15 - 0.3 / math.e)
+        self.assertAlmostEqual(level(1.15, 0.35, 14.0, 10.0, 12.0, 2.0, 50.0, 0.6, 2.0), 0.35)
+        self.assertAlmostEqual(level(1.15, 0.35, 19.0, 10.0, 12.0, 2.0, 50.0, 0.6, 2.0), 0.60)
+        self.assertAlmostEqual(level(1.15, 0.35, 24.0, 10.0, 12.0, 2.0, 50.0, 0.6, 2.0), 0.85)
+        self.assertAlmostEqual(level(1.15, 0.35, 34.0, 10.0, 12.0, 2.0, 50.0, 0.6, 2.0),
+                               1.15 - 0.25 / math.e - 0.05 * math.exp(-5))
+
+    def test_level_keeps_the_slope(self):
+        level = model.phase2_level
+        slope = (level(1.15, 0.35, 24.001, 10.0, 12.0, 2.0, 50.0, 0.6, 2.0)
+                 - level(1.15, 0.35, 24.0, 10.0, 12.0, 2.0, 50.0, 0.6, 2.0)) / 0.001
+        self.assertAlmostEqual(slope, 0.05, delta=1e-4)
 
     def test_level_down_and_small(self):
         level = model.phase2_level
-        self.assertAlmostEqual(level(0.35, 1.15, 19.0, 10.0, 12.0, 2.0, 50.0, 0.6), 0.90)
-        self.assertAlmostEqual(level(0.35, 1.15, 34.0, 10.0, 12.0, 2.0, 50.0, 0.6), 0.35 + 0.3 / math.e)
-        self.assertAlmostEqual(level(0.55, 0.35, 24.0, 10.0, 12.0, 2.0, 50.0, 0.6), 0.55 - 0.2 / math.e)
+        self.assertAlmostEqual(level(0.35, 1.15, 19.0, 10.0, 12.0, 2.0, 50.0, 0.6, 2.0), 0.90)
+        self.assertAlmostEqual(level(0.35, 1.15, 34.0, 10.0, 12.0, 2.0, 50.0, 0.6, 2.0),
+                               0.35 + 0.25 / math.e + 0.05 * math.exp(-5))
+        # 0.2 V does not slew: both exponentials from rest
+        self.assertAlmostEqual(level(0.55, 0.35, 24.0, 10.0, 12.0, 2.0, 50.0, 0.6, 2.0),
+                               0.55 - 0.2 * (10.0 / math.e - 2.0 * math.exp(-5)) / 8.0)
 
     def test_crossover(self):
         self.assertAlmostEqual(model.crossover_mhz(LOOP_PARAMETERS, 100.0), 23.0)
@@ -257,12 +268,13 @@ class Settling(unittest.TestCase):
         self.assertAlmostEqual(model.crossover_mhz(swapped, 100.0), 15.0)
 
     def test_fit_recovers_known_terms(self):
-        samples = [(at, model.phase2_level(1.15, 0.35, at, 1.08 * 10.0, 12.0, 2.5, 60.0, 0.7))
+        samples = [(at, model.phase2_level(1.15, 0.35, at, 1.08 * 10.0, 12.0, 2.5, 60.0, 0.7, 1.8))
                    for at in (20.0 + 0.5 * index for index in range(161))]
         fit = model.fit_settling(samples, 1.15, 0.35, 10.0, 12.0, 60.0)
         self.assertAlmostEqual(fit["SETTLE_LAG_NS"], 2.5, delta=0.02)
         self.assertAlmostEqual(fit["SLEW_END"], 0.7, delta=0.01)
         self.assertAlmostEqual(fit["TAU_SCALE"], 1.08, delta=0.002)
+        self.assertAlmostEqual(fit["CORNER_NS"], 1.8, delta=0.05)
         self.assertLess(fit["fit_rms_mv"], 0.05)
 
     def test_settling_parameters(self):
@@ -270,9 +282,10 @@ class Settling(unittest.TestCase):
         parameters = dict(LOOP_PARAMETERS)
         cal = {"c0": 414.0, "vr1_a": 0.35}
         steps = []
-        for cx, scale, lag, slew, slew_end in ((1070.0, 1.03, 2.6, 68.0, 0.54), (1826.0, 1.07, 2.9, 66.0, 0.57)):
+        for cx, scale, lag, slew, slew_end, corner in ((1070.0, 1.03, 2.6, 68.0, 0.54, 2.1),
+                                                       (1826.0, 1.07, 2.9, 66.0, 0.57, 1.3)):
             tau = 1e3 / (2 * math.pi * model.crossover_mhz(parameters, cx))
-            samples = [(at, model.phase2_level(1.18, 0.35, at, scale * tau, 12.4, lag, slew, slew_end))
+            samples = [(at, model.phase2_level(1.18, 0.35, at, scale * tau, 12.4, lag, slew, slew_end, corner))
                        for at in (20.0 + 0.5 * index for index in range(161))]
             steps.append((cx, {"slew_v_per_us": slew, "level_v": 1.18}, samples))
         dynamics = {"slew_v_per_us": 70.0, "phase_delay_ns": 12.4, "hold_ns": 6.0, "level_v": 1.18}
@@ -282,6 +295,7 @@ class Settling(unittest.TestCase):
         self.assertAlmostEqual(settling["SETTLE_LAG_LOW_NS"], 2.6, delta=0.02)
         self.assertAlmostEqual(settling["SETTLE_LAG_HIGH_NS"], 2.9, delta=0.02)
         self.assertAlmostEqual(settling["SLEW_END_HIGH"], 0.57, delta=0.01)
+        self.assertAlmostEqual(settling["CORNER_LOW_NS"], 2.1, delta=0.05)
         self.assertEqual(settling["SLEW_LOW_V_PER_US"], 68.0)
         self.assertEqual(settling["SETTLE_CX_HIGH_FF"], 1826.0)
         self.assertEqual(settling["PHASE_DELAY_NS"], 12.4)
