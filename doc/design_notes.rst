@@ -394,6 +394,41 @@ Model settled twice as fast as the transistors
    VOUT partway into phase 2 on the sweep's own full-scale steps, which the
    fit never sees.
 
+Model settling missed 30 ns after CLK falling
+   The row model_settling compares VOUT at 30, 60, 120 and 125.5 ns after
+   CLK falling on the sweep's full-scale steps at both rests. At 30 ns VOUT
+   is still turning from slewing to linear settling, and the model missed
+   there. Each attempt was run on the model bench at the three corners
+   (worst point, % FS):
+
+   ================================================  ======  =======  ======
+   Model                                             tt      ss_cold  ff_hot
+   ================================================  ======  =======  ======
+   1. slew, then one exponential; lag, slew end and  0.589   0.512    0.254
+      time-constant scale fitted to the calibration
+      step at Cx 1454 fF (previous core)
+   1. the same on the current core                   0.651   1.340    0.794
+   2. the terms fitted on two calibration steps      0.157   0.963    0.239
+      (code 0 at 1070 fF, code 63 at 1830 fF at tt),
+      linear in Cx between them
+   3. as 2, with a second, faster exponential that   0.315   0.764    0.236
+      leaves the slew at the slew's slope
+   ================================================  ======  =======  ======
+
+   The waveforms of the first model showed its tail time constant right at
+   1140 fF (9.80 ns against 9.74 ns at tt) but 0.35 ns late, too fast at
+   1640 fF, and a sudden turn from 66 to 38 V/us where the transistors take
+   3 to 5 ns. The delay to the switches and the slew rate hardly move with
+   Cx, so neither explains it. The second calibration step took the worst
+   of tt and ff_hot inside the row, and the corner exponential halved the
+   fit's rms error at tt and ss_cold. The committed model is the third.
+   From 60 ns on every corner is within 0.24%, and the 4 MS/s sample within
+   0.05%. At ss_cold the 30 ns instant falls in the turn itself, where the
+   model's form leaves 0.5 to 0.9% even on its own calibration waveforms, so
+   the row stays open. A carry of the corner time constant linearly down to
+   Cx 100 fF first turned it negative and the model read 118.6% at ff_hot.
+   The terms are now held beyond the two calibration steps.
+
 Hold not measurable on the sweep
    The sweep's runs end 5 ns after CLK rising, but VOUT holds for 6 ns at tt
    and 9 ns at ss_cold. The hold is taken from the calibration run, which
