@@ -197,33 +197,38 @@ comparator deciding on CLK rising. VOUT at the end of phase 2 is
 
     VOUT = VR1 + (Cx + Coffset + Chalf - CODE x Cunit) / CF x (VR2 - VR1) / (1 + 1 / (A beta))
 
-less the settling left at the end of phase 2, with a time constant of 1 / (2 pi GBW beta), where beta is
-CF over the total capacitance on SNS and A is the op-amp's DC gain at that output level. The model
-leaves out slewing, so it reads the 4 MS/s settling low. Its parameters come from simulations of the
-blocks at the same corner (the model bench): conversions at codes 0 and 32, a 1040 fF step and a
-conversion with TRIM high give CF, the CR unit, the half unit and the offset referred to Cx, the op-amp
-bench gives A and GBW, and the comparator bench gives its offset and delay.
+where beta is CF over the total capacitance on SNS and A is the op-amp's DC
+gain at that output level. VOUT settles towards this level through phase 2. It stays at VR1 until the
+phase 2 switches close and a short lag has passed, slews at the measured slew rate, and then follows two
+exponentials that start with the slew's slope: the loop's time constant tau, and a faster one of a
+few nanoseconds for the turn, because the transistors turn from slewing to linear settling over 3 to 5 ns. Tau is a
+fitted scale times 1 / (2 pi fc), where fc is the phase 2 loop crossover, taken linear in beta between
+loop runs at Cx of 100 and 1640 fF. VOUT is held for the measured hold time after CLK rising.
 
-The model bench's parameters at the three corners, from the runs of `make records` on commit e3706a2
-(2026-12-23, core extracted), and the model against the transistors over the Cx sweep at both rests:
+The parameters come from simulations of the blocks at the same corner (the model bench). Conversions at
+codes 0 and 32, a 1040 fF step and a conversion with TRIM high give CF, the CR unit, the half unit and
+the offset referred to Cx. The op-amp bench gives A, and the comparator bench its offset and delay. Two
+phase 2 runs of the loop deck give fc. The calibration's full-scale step gives the delay to the phase 2
+switches and the hold. Two more full-scale steps, at code 0 (Cx 1070 fF) and at code 63, give the slew
+rate, and a least-squares fit to each from 20 to 100 ns after CLK falling gives the lag, the end of
+slewing, the scale of tau and the turn's time constant. The model takes each of these terms linear in Cx between the
+two steps. None of the waveforms that the rows compare against is fitted.
 
-| Parameter | ss_cold | tt | ff_hot | Unit |
-|---|---|---|---|---|
-| CF | 1326.6 | 1169.0 | 1023.3 | fF |
-| CR unit | 14.445 | 12.006 | 9.871 | fF |
-| Half unit | 7.818 | 6.178 | 4.683 | fF |
-| Offset referred to Cx | 8.50 | 10.97 | 13.81 | fF |
-| Op-amp DC gain, VOUT 0.35 V / 1.29 V | 70.6 / 70.3 | 68.9 / 69.9 | 63.1 / 65.8 | dB |
-| Op-amp unity-gain frequency, bench load | 81.7 | 101.7 | 92.3 | MHz |
-| Comparator offset, no mismatch | 0.25 | 0.25 | 0.74 | mV |
-| Comparator decision after CLK rising | 1.19 | 0.80 | 0.66 | ns |
-| Model against transistors, largest difference | 0.0050 | 0.0140 | 0.0715 | % FS |
+MODEL_TABLE
 
-The specification's row holds the model within 0.25% of full scale at tt. The other SNS capacitance
-(600 fF, mostly the sensor lead) is a fixed estimate, because it only enters the loop-gain and settling
-terms. The model records, written by `make records`, hold nonlinearity in 1 fF steps and a trim
-at every rest from 100 to 600 fF at each corner's parameters, all within the specification's limits
-(worst baseline 7.4 fF at ss_cold).
+The specification's row holds the model within 0.25% of full scale of the transistors over the Cx sweep
+at tt. Through phase 2 the model is within MODEL_LATE of the transistors from 60 ns after CLK falling at
+every corner, the 4 MS/s sample included. At 30 ns, while VOUT is still turning from slewing to linear
+settling, it is off by up to MODEL_EARLY, which misses the project's 0.5% row at ss_cold (open item
+below). The other SNS capacitance (600 fF, mostly the sensor lead) is a fixed estimate, because it only
+enters the loop-gain and settling terms. The model records, written by `make records`, hold
+nonlinearity in 1 fF steps, a trim at every rest from 100 to 600 fF and the settling terms at each
+corner's parameters.
+
+![Model and transistors through phase 2](curve_model_settling.png)
+
+VOUT of the model and of the transistors (core extracted) through phase 2 of a full-scale step at tt,
+from the model bench's own runs.
 
 ## Curves
 
@@ -267,5 +272,5 @@ stretch row. These items are open or limited:
   drawn core is simulated from its layout with capacitance only.
 - The trim logic's timing uses the kit's fast Liberty at 1.95 V, 30 mV below the top of the supply
   range, and one set of extraction rules for both corners.
-- The model leaves out slewing, and takes the capacitance on SNS other than Cx, CF and CR as a fixed
-  600 fF.
+- The model's settling misses the project's 0.5% row 30 ns after CLK falling at ss_cold, and the model
+  takes the capacitance on SNS other than Cx, CF and CR as a fixed 600 fF.
