@@ -501,7 +501,8 @@ Open
 Noise above the stretch row
    The noise estimate is 0.59 to 1.03 fF rms on the extracted core against
    the stretch row's 0.25 fF, worst at ff_hot with Cx 1640 fF (0.91 fF before
-   the tail went to 160 uA). A split by device at ff_hot, Cx 1640 fF, on
+   the tail went to 160 uA), and 0.62 to 0.91 fF with the diffusion bias
+   resistor, which lowers the current at ff_hot. A split by device at ff_hot, Cx 1640 fF, on
    the schematic put 194 uV rms on SNS in phase 1, which is 0.83 fF through
    the 3.9 pF on SNS. The op-amp's mirror gave 29% of the power, the input
    pair 19%, the second stage and the nulling resistor 20% and the bias

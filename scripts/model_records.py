@@ -187,8 +187,9 @@ def write_rst(records, run_label, out, curve):
         "comparator offset moving the rounding point by a fraction of an LSB.",
         "The settling terms are those that the model bench took at that corner: the phase 2",
         "loop crossovers at Cx of 100 and 1640 fF, the delay from CLK falling to the phase 2",
-        "switches, the slew rate, the hold after CLK rising and the fit to the calibration's",
-        "full-scale step.",
+        "switches and the hold after CLK rising, and from the fits to two full-scale steps at",
+        "codes 0 and 63 (low and high Cx), the slew rate, the lag, the end of slewing, the time",
+        "constant's scale and the time constant of the turn from slewing to linear settling.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -231,7 +232,7 @@ def write_rst(records, run_label, out, curve):
         "     - Lag, low / high Cx (ns)",
         "     - Slew rate, low / high Cx (V/us)",
         "     - Slewing ends at, low / high Cx (x slew rate x tau)",
-        "     - Corner, low / high Cx (ns)",
+        "     - Turn, low / high Cx (ns)",
         "     - Hold (ns)",
     ]
     for record in records:

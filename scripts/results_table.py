@@ -103,6 +103,8 @@ DATASHEET = [
     ("CF switch on-resistance", "worst over VOUT 0.34 to 1.29 V", ["cf_switch_ron"]),
     ("Stored code residue", "600 fF rest, code on code_static after reset", ["stored_code"]),
     ("Model against transistors", "Cx sweep at rests 100 and 600 fF, tt only", ["model_error"]),
+    ("Model against transistors in phase 2", "full-scale step, 30 to 125.5 ns after CLK falling",
+     ["model_settling"]),
 ]
 
 

@@ -31,55 +31,71 @@ stay schematic or RTL.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit e8cb6d6 on 2026-12-23, with ../shared beside it and an empty HOME. It runs `make test`: the unit tests, then
-`signoff run` on signoff/ridcav_core.toml and on signoff/ridcav.toml. Both ended in SIGNOFF PASS, with
-the four planted faults caught, in 23 min 57 s on 8 cores. The drawn core is simulated from its extracted
-netlists (capacitance only) in every row. View "extracted" means that every block of the bench is
-drawn; "mixed" means that the bench also holds the trim array or the comparator, which are simulated
-from their schematics with junction areas, as are the estimated wires between blocks. The model row
-compares the real-number model with the mixed view; the logic rows run the RTL and its synthesised gates
-in Icarus, and the flow rows read the routed block. Each corner column holds the worst value of the row
-at that corner over its conditions and, where the row has them, its 16 fixed-seed mismatch samples. The
-tables were written by `make results` (scripts/results_table.py) from that run's values.
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 8580477 on 2026-12-23,
+with ../shared beside it and an empty HOME. It runs `make test`: the unit tests, then `signoff run` on
+signoff/ridcav_core.toml and on signoff/ridcav.toml. ridcav_core ended in SIGNOFF PASS and ridcav in
+SIGNOFF OPEN, whose one failing item, the project's row model_settling, stands in signoff/pending.
+All four planted faults were caught, and the run took 34 min 15 s on 8 cores. The drawn core is
+simulated from its extracted netlists (capacitance only) in every row. View "extracted" means that every
+block of the bench is drawn; "mixed" means that the bench also holds the trim array or the comparator,
+which are simulated from their schematics with junction areas, as are the estimated wires between
+blocks. The model rows compare the real-number model with the mixed view; the logic rows run the RTL and
+its synthesised gates in Icarus, and the flow rows read the routed block. Each corner column holds the
+worst value of the row at that corner over its conditions and, where the row has them, its 16
+fixed-seed mismatch samples. The tables were written by `make results` (scripts/results_table.py) from
+that run's values.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Worst at | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| settling_error | settle.error_pct_fs | <= 0.1 % FS | 0.0003377 | 0.0005675 | 0.002302 | ff_hot rate=2meg rest=600f | mixed | met |
-| opamp_dc_gain | opamp.gain_db | >= 60 dB | 68.85 | 70.29 | 63.13 | ff_hot | extracted | met |
-| phase_margin | loop.pm_deg | >= 55 deg | 72.96 | 76.63 | 69.59 | ff_hot code=0 cx=1640f phase=1 | mixed | met |
-| baseline_error | trim.baseline_error_ff | <= 20 fF | 3.12 | 8.663 | 6.65 | ss_cold rest=315f sample 13 | mixed | met |
-| nonlinearity | transfer.inl_pct_fs | <= 0.5 % FS | 0.006805 | 0.00507 | 0.0152 | ff_hot rest=100f | mixed | met |
+| settling_error | settle.error_pct_fs | <= 0.1 % FS | 0.0002505 | 0.001 | 0.002288 | ff_hot rate=2meg rest=100f | mixed | met |
+| opamp_dc_gain | opamp.gain_db | >= 60 dB | 68.96 | 70.12 | 65.32 | ff_hot | extracted | met |
+| phase_margin | loop.pm_deg | >= 55 deg | 70.83 | 76.83 | 64.02 | ff_hot code=0 cx=1640f phase=1 | mixed | met |
+| baseline_error | trim.baseline_error_ff | <= 20 fF | 3.191 | 8.812 | 7.091 | ss_cold rest=315f sample 9 | mixed | met |
+| nonlinearity | transfer.inl_pct_fs | <= 0.5 % FS | 0.007513 | 0.005079 | 0.01033 | ff_hot rest=100f | mixed | met |
 | startup_time | startup.settle_us | <= 2 us | 0 | 0 | 0 | tt | mixed | met |
-| supply_power | power.supply_mw | <= 1.1 mW | 0.8213 |  |  | tt | mixed | met |
-| model_error | model.error_pct_fs | <= 0.25 % FS | 0.01399 |  |  | tt | model against mixed | met |
-| span_typical | transfer.span_v | >= 0.792 and <= 0.808 V | 0.7996 |  |  | tt rest=600f | mixed | met |
-| span | transfer.span_v | >= 0.66 and <= 0.94 V | 0.7996 | 0.7049 | 0.9124 | ff_hot rest=100f | mixed | met |
+| supply_power | power.supply_mw | <= 1.1 mW | 0.7866 |  |  | tt | mixed | met |
+| model_error | model.error_pct_fs | <= 0.25 % FS | 0.0203 |  |  | tt | model against mixed | met |
+| span_typical | transfer.span_v | >= 0.792 and <= 0.808 V | 0.7985 |  |  | tt rest=600f | mixed | met |
+| span | transfer.span_v | >= 0.66 and <= 0.94 V | 0.7985 | 0.6999 | 0.9177 | ff_hot rest=100f | mixed | met |
 | trim_logic_bench | logic.failures | <= 0 | 0 |  |  | tt | RTL and gates | met |
 | trim_logic_reset | logic.unknown_outputs | <= 0 | 0 |  |  | tt | RTL and gates | met |
 | trim_flow_violations | flow.violations | <= 0 | 0 |  |  | tt | routed gates | met |
-| trim_flow_setup_slack | flow.setup_slack_ns | >= 0 ns | 25.92 |  |  | tt | routed gates | met |
+| trim_flow_setup_slack | flow.setup_slack_ns | >= 0 ns | 1.916 |  |  | tt | routed gates | met |
 | trim_flow_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.2589 |  |  | tt | routed gates | met |
-| input_noise | noise.input_ff_rms | <= 0.25 fF rms | 0.825 | 0.7523 | 1.031 | ff_hot | mixed | missed (stretch) |
-| settling_error_4msps | settle.error_pct_fs | <= 0.1 % FS | 0.004627 | 0.03093 | 0.002631 | ss_cold rate=4meg rest=600f | mixed | met (stretch) |
+| input_noise | noise.input_ff_rms | <= 0.25 fF rms | 0.8223 | 0.7831 | 0.909 | ff_hot | mixed | missed (stretch) |
+| settling_error_4msps | settle.error_pct_fs | <= 0.1 % FS | 0.003507 | 0.01014 | 0.001416 | ss_cold rate=4meg rest=600f | mixed | met (stretch) |
 | cf_switch_ron | cfswitch.ron_max_ohm | <= 2000 ohm | 196.2 | 535.9 | 128.1 | ss_cold | extracted | met |
-| startup_injector | startup.injector_pct | <= 1 % | 3.485e-05 | 3.595e-05 | 0.0006441 | ff_hot | mixed | met |
+| supply_power_corners | power.supply_mw | <= 1.1 mW | 0.7866 | 0.608 | 1.002 | ff_hot | mixed | met |
+| startup_injector | startup.injector_pct | <= 1 % | 3.134e-05 | 3.116e-05 | 0.003929 | ff_hot | mixed | met |
 | trim_rounding | trim.code_error | <= 0 | 0 | 0 | 0 | tt rest_lsb=31.9 | mixed | met |
-| stored_code | trim.residue_lsb | <= 0.65 LSB | 0.1073 | 0.1305 | 0.1834 | ff_hot stored_rest=600f | mixed | met |
-| vout_hold | hold.hold_ns | >= 2 ns | 6 | 8.995 | 4.6 | ff_hot | mixed | met |
-| vout_hold_extremes | hold.hold_ns | >= 2 ns | 5.796 | 7.161 | 4.6 | ff_hot temp=85 vdd=1.98 | mixed | met |
-| phase_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.514 | 6.025 | 4.139 | ff_hot sample 8 | mixed | met |
-| phase_nonoverlap_extremes | phases.nonoverlap_ns | >= 1.5 ns | 4.103 | 5.008 | 3.333 | ff_hot temp=-20 vdd=1.98 | mixed | met |
-| reset_lead | phases.lead_ns | >= 0.5 ns | 1.74 | 2.399 | 1.426 | ff_hot sample 2 | mixed | met |
-| reset_lead_extremes | phases.lead_ns | >= 0.5 ns | 1.556 | 1.917 | 1.235 | ff_hot temp=-20 vdd=1.98 | mixed | met |
-| comparator_offset | comparator.offset_mv | <= 6 mV | 1.753 | 1.751 | 3.241 | ff_hot sample 4 | mixed | met |
-| comparator_decision | comparator.decision_ns | <= 50 ns | 0.86 | 1.247 | 0.7 | ss_cold sample 2 | mixed | met |
+| model_settling | model.settling_error_pct_fs | <= 0.5 % FS | 0.3147 | 0.7638 | 0.2358 | ss_cold | model against mixed | missed |
+| stored_code | trim.residue_lsb | <= 0.65 LSB | 0.1071 | 0.1295 | 0.1302 | ff_hot stored_rest=600f | mixed | met |
+| vout_hold | hold.hold_ns | >= 2 ns | 5.785 | 8.728 | 4.417 | ff_hot | mixed | met |
+| vout_hold_extremes | hold.hold_ns | >= 2 ns | 5.58 | 6.923 | 4.417 | ff_hot temp=85 vdd=1.98 | mixed | met |
+| phase_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.434 | 5.946 | 4.039 | ff_hot sample 2 | mixed | met |
+| phase_nonoverlap_extremes | phases.nonoverlap_ns | >= 1.5 ns | 3.986 | 4.879 | 3.223 | ff_hot temp=-20 vdd=1.98 | mixed | met |
+| reset_lead | phases.lead_ns | >= 0.5 ns | 1.699 | 2.364 | 1.369 | ff_hot sample 5 | mixed | met |
+| reset_lead_extremes | phases.lead_ns | >= 0.5 ns | 1.516 | 1.872 | 1.201 | ff_hot temp=-20 vdd=1.98 | mixed | met |
+| phase2_delay | phases.phase2_delay_ns | >= 8 ns | 11.83 | 16.18 | 9.909 | ff_hot sample 6 | mixed | met |
+| phase2_delay_extremes | phases.phase2_delay_ns | >= 8 ns | 10.75 | 13.23 | 8.589 | ff_hot temp=-20 vdd=1.98 | mixed | met |
+| trim_code_phase2_slack | flow.phase2_slack_ns | >= 0 ns | 1.916 |  |  | tt | routed gates | met |
+| comparator_offset | comparator.offset_mv | <= 6 mV | 2.253 | 2.249 | 4.258 | ff_hot sample 8 | mixed | met |
+| comparator_decision | comparator.decision_ns | <= 50 ns | 0.871 | 1.31 | 0.667 | ss_cold sample 10 | mixed | met |
 | bias_startup | bias_startup.settle_us | <= 2 us | 0 | 0 | 0 | tt sample 1 | extracted | met |
 
-Rows from cf_switch_ron down are the project's own. The one row missed is the stretch row input_noise,
-which gates nothing and stands in signoff/pending with its attempts. Noise is an estimate from .noise
-in each phase, because ngspice has no periodic noise analysis. The records too long for CI (linearity
-in 1 fF steps and a trim at every rest from 100 to 600 fF, at each corner's parameters) run on the
-model and are kept in the Model records, written by `make records`. All of them are met.
+Rows from cf_switch_ron down are the project's own. Two rows are missed. The stretch row input_noise
+gates nothing and stands in signoff/pending as out of reach for this scheme. The project's row
+model_settling holds the real-number model to 0.5% of full scale of the transistors partway into phase 2;
+it misses at ss_cold, 30 ns after CLK falling, where VOUT turns from slewing to linear settling, and
+stands in signoff/pending after three recorded attempts (design notes). From 60 ns on the model is within
+0.24% at every corner. Noise is an estimate from .noise in each phase, because ngspice has no periodic
+noise analysis. The records too long for CI (linearity in 1 fF steps and a trim at every rest from 100
+to 600 fF, at each corner's parameters) run on the model with the parameters of this run's model bench
+and are kept in the Model records, written by `make records-from-signoff`. All of them are met.
+
+The span expected in silicon is 0.7997 to 0.7999 V at tt (0.7985 to 0.7986 V extracted), about
+0.701 V at ss_cold (0.6999 V) and 0.919 V at ff_hot (0.9177 V). It is the extracted span corrected for the 1.8 fF of MIM excess that Magic counts in CF and silicon does not build (see Drawn
+core).
 
 The drawn core has its own configuration, signoff/ridcav_core.toml, with one row on each block alone.
 The same run gave DRC with no error (KLayout's deck and Magic's rules), an LVS match for all three cells
@@ -87,9 +103,9 @@ and these rows:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Worst at | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_opamp_gain | opamp.gain_db | >= 60 dB | 68.85 | 70.29 | 63.13 | ff_hot | extracted | met |
+| core_opamp_gain | opamp.gain_db | >= 60 dB | 68.96 | 70.12 | 65.32 | ff_hot | extracted | met |
 | core_bias_startup | bias_startup.settle_us | <= 2 us | 0 | 0 | 0 | tt | extracted | met |
-| core_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.639 | 6.247 | 4.224 | ff_hot | extracted | met |
+| core_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.509 | 6.097 | 4.073 | ff_hot | extracted | met |
 
 ## Drawn core
 
@@ -113,11 +129,13 @@ Magic's extraction for the kit counts metal4 over a top plate as capacitance to 
 is not there in silicon. With the generator's full metal4 plate that excess was 4.7% of a CF unit and
 4.4% of a Cc unit. Drawn this way it is 0.18 fF a unit (`make mim`, table in the design notes), 1.8 fF of
 the extracted CF. CF is sized from the kit's model plus the wiring outside the devices, so the span
-expected in silicon is the extracted span times CF extracted / (CF extracted - 1.8 fF): SPAN_SILICON.
+expected in silicon is the extracted span times CF extracted / (CF extracted - 1.8 fF), 0.7997 V at tt
+against 0.7985 V extracted. At ss_cold and ff_hot the correction takes CF at the kit's high and low
+MIM values with the wiring unscaled, so those two are estimates.
 
 ## CI time
 
-The run took 23 min 57 s on 8 cores. The rows of signoff/ridcav.toml took 158 CPU minutes, and the
+The run took 34 min 15 s on 8 cores. The rows of signoff/ridcav.toml took 219 CPU minutes, and the
 planted faults and the core's configuration come on top. By bench (`make results`,
 scripts/cpu_time.py), a command bench gives the CPU time of its simulations or tools
 and a deck gives the span from its deck file to the end of its log, which is close to CPU time because
@@ -125,23 +143,23 @@ every ngspice run has one thread and no more runs than cores were started:
 
 | Bench | Rows | Runs | Time (s) |
 |---|---|---|---|
-| bias_startup | bias_startup | 48 | 20 |
-| cfswitch | cf_switch_ron | 3 | 9 |
-| comparator | comparator_offset, comparator_decision | 48 | 265 |
-| flow | trim_flow_violations, trim_flow_setup_slack, trim_flow_hold_slack | 1 | 75 |
-| hold | vout_hold, vout_hold_extremes | 15 | 482 |
-| logic | trim_logic_bench, trim_logic_reset | 1 | 8 |
-| loop | phase_margin | 24 | 305 |
-| model | model_error | 1 | 245 |
-| noise | input_noise | 3 | 131 |
+| bias_startup | bias_startup | 48 | 25 |
+| cfswitch | cf_switch_ron | 3 | 13 |
+| comparator | comparator_offset, comparator_decision | 48 | 337 |
+| flow | trim_flow_violations, trim_flow_setup_slack, trim_flow_hold_slack, trim_code_phase2_slack | 1 | 100 |
+| hold | vout_hold, vout_hold_extremes | 15 | 673 |
+| logic | trim_logic_bench, trim_logic_reset | 1 | 56 |
+| loop | phase_margin | 24 | 361 |
+| model | model_error, model_settling | 3 | 1168 |
+| noise | input_noise | 3 | 195 |
 | opamp | opamp_dc_gain | 3 | 4 |
-| phases | phase_nonoverlap, phase_nonoverlap_extremes, reset_lead, reset_lead_extremes | 60 | 280 |
-| power | supply_power | 1 | 42 |
-| settle | settling_error, settling_error_4msps | 12 | 706 |
-| startup | startup_time, startup_injector | 3 | 206 |
-| transfer | nonlinearity, span_typical, span | 6 | 619 |
-| trim | baseline_error, trim_rounding, stored_code | 156 | 6078 |
-| all | | 385 | 9475 |
+| phases | phase_nonoverlap, phase_nonoverlap_extremes, reset_lead, reset_lead_extremes, phase2_delay, phase2_delay_extremes | 60 | 336 |
+| power | supply_power, supply_power_corners | 3 | 153 |
+| settle | settling_error, settling_error_4msps | 12 | 859 |
+| startup | startup_time, startup_injector | 3 | 299 |
+| transfer | nonlinearity, span_typical, span | 6 | 860 |
+| trim | baseline_error, trim_rounding, stored_code | 156 | 7704 |
+| all | | 389 | 13143 |
 
 ## Ports
 
@@ -165,12 +183,12 @@ stored.
 
 ## Timing
 
-The phases follow CLK through an RC delay, so phase 2 ends 4.5 to 9.4 ns after CLK rises over the
+The phases follow CLK through an RC delay, so phase 2 ends 4.5 to 9.2 ns after CLK rises over the
 corners, mismatch and the supply and temperature ends (phases bench of the run above), and keeps its
-length (240 to 246 ns at 2 MS/s). After CLK falls, phase 1 ends first and the non-overlap follows, so
-phase 2 starts PHASE2_RANGE after CLK falls (rows phase2_delay and phase2_delay_extremes, at least
+length (240.6 to 246.0 ns at 2 MS/s). After CLK falls, phase 1 ends first and the non-overlap follows, so
+phase 2 starts 8.6 to 17.2 ns after CLK falls (rows phase2_delay and phase2_delay_extremes, at least
 8 ns). VOUT is therefore held after CLK rises: it stays within 0.1%
-of the span for at least 4.6 ns after CLK's 50% point in the run above (rows vout_hold, against 2 ns).
+of the span for at least 4.4 ns after CLK's 50% point in the run above (rows vout_hold, against 2 ns).
 The ADC's sampling switch should open within 2 ns of CLK's 50% point; the benches open it 1 ns after.
 The comparator decides on CLK rising itself, while VOUT is held. CODE may change at CLK falling, because
 the code acts only in phase 2. The trim logic's flow captures CODE and TRIM on a virtual clock 8 ns after

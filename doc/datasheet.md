@@ -93,10 +93,10 @@ sampling capacitor is reset to VR1 in phase 1 and connected to VOUT in phase 2.
 | Parameter | Min | Typ | Max | Unit | Note |
 |---|---|---|---|---|---|
 | CLK period | 250 | 500 | | ns | 50% duty; 250 ns is the 4 MS/s mode |
-| CLK rising to the end of phase 2 (CF switch opens) | 4.5 | | 9.4 | ns | phase 2 keeps 240 to 246 ns |
-| CLK falling to the start of phase 2 (PH2B falls) | 8.6 | | 17.8 | ns | phase 1 ends first, then the non-overlap |
+| CLK rising to the end of phase 2 (CF switch opens) | 4.5 | | 9.2 | ns | phase 2 keeps 240.6 to 246.0 ns |
+| CLK falling to the start of phase 2 (PH2B falls) | 8.6 | | 17.2 | ns | phase 1 ends first, then the non-overlap |
 | VOUT valid | | | | | at CLK rising |
-| VOUT hold after CLK rising (50%), within 0.1% of the span | 2 | | | ns | 4.6 ns or more in simulation |
+| VOUT hold after CLK rising (50%), within 0.1% of the span | 2 | | | ns | 4.4 ns or more in simulation |
 | ADC switch opens after CLK rising (50%) | | 1 | 2 | ns | |
 | CODE and TRIM settled after CLK falling (50%) | | | 6 | ns | 4.08 ns in the routed logic at the slow corner and 1.36 ns at the fast, with a 5% derate. The flow holds them 2 ns ahead of the earliest phase 2 start |
 | CMP valid after CLK rising | | | 1.25 | ns | limit 50 ns; the logic reads CMP at the next CLK falling |
@@ -115,7 +115,7 @@ One conversion, as the ADC sees it:
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, `bash .ci/run` in a fresh clone of commit e8cb6d6 on 2026-12-23, with ../shared beside it and an empty HOME, which ended in SIGNOFF PASS. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
+Every figure below comes from one sign-off run, `bash .ci/run` in a fresh clone of commit 8580477 on 2026-12-23, with ../shared beside it and an empty HOME. signoff/ridcav_core.toml ended in SIGNOFF PASS, and signoff/ridcav.toml in SIGNOFF OPEN with one open item, the model's settling row (open items below). The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Min and max cover the three
 corners, the row's conditions and, where marked, 16 fixed-seed mismatch samples at each corner. Typ is
 the worst value at tt. The view says what was simulated: "extracted" is the drawn core from its layout
@@ -124,23 +124,29 @@ from their schematics.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
 |---|---|---|---|---|---|---|---|
-| Output span for 1040 fF | rests 100 and 600 fF | 0.7049 | 0.7996 | 0.9124 | V | >= 0.66 and <= 0.94 | mixed |
-| Nonlinearity, end-point line | 11 points over the full change | 0.004973 | 0.006805 | 0.0152 | % FS | <= 0.5 | mixed |
-| Settling error, full-scale step, 2 MS/s | rests 100 and 600 fF | 0.0001419 | 0.0003377 | 0.002302 | % FS | <= 0.1 | mixed |
-| Settling error, full-scale step, 4 MS/s | rests 100 and 600 fF | 0.0008768 | 0.004627 | 0.03093 | % FS | <= 0.1 (stretch) | mixed |
-| Baseline error after trim, referred to Cx | rests 100, 315 and 600 fF, 16 samples | 0.9838 | 3.12 | 8.663 | fF | <= 20 | mixed |
-| Input-referred noise, estimate from .noise | Cx 100 and 1640 fF | 0.5886 | 0.825 | 1.031 | fF rms | <= 0.25 (stretch) | mixed |
-| Supply power | 2 MS/s, mid-scale Cx, tt only | 0.8213 | 0.8213 | 0.8213 | mW | <= 1.1 | mixed |
+| Output span for 1040 fF | rests 100 and 600 fF | 0.6999 | 0.7985 | 0.9177 | V | >= 0.66 and <= 0.94 | mixed |
+| Nonlinearity, end-point line | 11 points over the full change | 0.005064 | 0.007513 | 0.01033 | % FS | <= 0.5 | mixed |
+| Settling error, full-scale step, 2 MS/s | rests 100 and 600 fF | 0.0002504 | 0.0002505 | 0.002288 | % FS | <= 0.1 | mixed |
+| Settling error, full-scale step, 4 MS/s | rests 100 and 600 fF | 0.0007628 | 0.003507 | 0.01014 | % FS | <= 0.1 (stretch) | mixed |
+| Baseline error after trim, referred to Cx | rests 100, 315 and 600 fF, 16 samples | 0.8005 | 3.191 | 8.812 | fF | <= 20 | mixed |
+| Input-referred noise, estimate from .noise | Cx 100 and 1640 fF | 0.6184 | 0.8223 | 0.909 | fF rms | <= 0.25 (stretch) | mixed |
+| Supply power | 2 MS/s, mid-scale Cx | 0.608 | 0.7866 | 1.002 | mW | <= 1.1 | mixed |
 | Bias start-up after a 10 us supply ramp |  | 0 | 0 | 0 | us | <= 2 | mixed |
-| Op-amp DC gain | VOUT 0.35 and 1.29 V | 63.13 | 68.85 | 70.59 | dB | >= 60 | extracted |
-| Loop-gain phase margin in the converter | each phase, Cx 100 and 1640 fF, code 0 and 63 | 69.59 | 72.96 | 99.79 | deg | >= 55 | mixed |
-| VOUT hold after CLK rising | both ends of the output range, supply and temperature ends | 4.6 | 5.796 | 8.995 | ns | >= 2 | mixed |
-| Phase non-overlap | 16 samples, supply and temperature ends | 3.333 | 4.103 | 6.579 | ns | >= 1.5 | mixed |
-| Comparator offset | 16 samples | 0.242 | 1.753 | 3.241 | mV | <= 6 | mixed |
-| Comparator decision after CLK rising | overdrive below 0.5 mV, 16 samples | 0.62 | 0.86 | 1.247 | ns | <= 50 | mixed |
+| Op-amp DC gain | VOUT 0.35 and 1.29 V | 65.32 | 68.96 | 70.5 | dB | >= 60 | extracted |
+| Loop-gain phase margin in the converter | each phase, Cx 100 and 1640 fF, code 0 and 63 | 64.02 | 70.83 | 101.7 | deg | >= 55 | mixed |
+| VOUT hold after CLK rising | both ends of the output range, supply and temperature ends | 4.417 | 5.58 | 8.728 | ns | >= 2 | mixed |
+| Phase non-overlap | 16 samples, supply and temperature ends | 3.223 | 3.986 | 6.415 | ns | >= 1.5 | mixed |
+| Comparator offset | 16 samples | 0.2416 | 2.253 | 4.258 | mV | <= 6 | mixed |
+| Comparator decision after CLK rising | overdrive below 0.5 mV, 16 samples | 0.6 | 0.871 | 1.31 | ns | <= 50 | mixed |
 | CF switch on-resistance | worst over VOUT 0.34 to 1.29 V | 128.1 | 196.2 | 535.9 | ohm | <= 2000 | extracted |
-| Stored code residue | 600 fF rest, code on code_static after reset | 0.1073 | 0.1073 | 0.1834 | LSB | <= 0.65 | mixed |
-| Model against transistors | Cx sweep at rests 100 and 600 fF, tt only | 0.01399 | 0.01399 | 0.01399 | % FS | <= 0.25 | model against mixed |
+| Stored code residue | 600 fF rest, code on code_static after reset | 0.1071 | 0.1071 | 0.1302 | LSB | <= 0.65 | mixed |
+| Model against transistors | Cx sweep at rests 100 and 600 fF, tt only | 0.0203 | 0.0203 | 0.0203 | % FS | <= 0.25 | model against mixed |
+| Model against transistors in phase 2 | full-scale step, 30 to 125.5 ns after CLK falling | 0.2358 | 0.3147 | 0.7638 | % FS | <= 0.5 | model against mixed |
+
+The span follows CF's absolute value. At tt it is 0.7985 V on the extracted core and 0.7997 V expected
+in silicon, because Magic's extraction counts 1.8 fF between CF's plates that the MIM units do not build
+(the design notes' MIM table). Supply power is 1.002 mW at most, at ff_hot, and 0.608 mW at least, at
+ss_cold.
 
 The trim logic, in the same run: its self-checking testbench around the model found no failure in 200
 checks, and the reset test found no unknown output on the RTL or the synthesised gates. Through the
@@ -184,7 +190,7 @@ before it falls, because the logic has no synchroniser.
 | 5 | Lower start. Read CODE[5:0] and DONE. DONE must be 1, otherwise repeat from step 2 | |
 | 6 | Store the code in the chip's non-volatile memory | |
 | 7 | Drive code_static[5:0] from the stored code, and reset the logic (rst_n low, then high). CODE now follows code_static, and start stays low in the field | one CLK period |
-| 8 | Check. Take the part's span S, the change of VOUT at CLK rising between the sensor at rest and at full-scale pressure (1040 fF above rest). With the sensor at rest, VOUT at CLK rising must lie within 20 fF x S / 1040 fF of VR1, the baseline error referred to VOUT with this part's own span: 13.6 mV at the lowest span of 0.705 V, 15.4 mV at 0.8 V. A tester that cannot apply full-scale pressure uses 13.6 mV, which never passes a part outside 20 fF | one period |
+| 8 | Check. Take the part's span S, the change of VOUT at CLK rising between the sensor at rest and at full-scale pressure (1040 fF above rest). With the sensor at rest, VOUT at CLK rising must lie within 20 fF x S / 1040 fF of VR1, the baseline error referred to VOUT with this part's own span: 13.5 mV at the lowest span of 0.700 V, 15.4 mV at 0.8 V. A tester that cannot apply full-scale pressure uses 13.5 mV, which never passes a part outside 20 fF | one period |
 
 After a power cycle in the field only step 7 is needed: the logic comes out of reset with CODE driven by
 code_static and never starts a search by itself.
@@ -214,12 +220,32 @@ rate, and a least-squares fit to each from 20 to 100 ns after CLK falling gives 
 slewing, the scale of tau and the turn's time constant. The model takes each of these terms linear in Cx between the
 two steps. None of the waveforms that the rows compare against is fitted.
 
-MODEL_TABLE
+The model bench's parameters at the three corners, from that run's model bench (signoff run on commit
+8580477, core extracted), and the model against the transistors:
+
+| Parameter | ss_cold | tt | ff_hot | Unit |
+|---|---|---|---|---|
+| CF | 1335.9 | 1170.6 | 1017.9 | fF |
+| CR unit | 14.445 | 12.007 | 9.871 | fF |
+| Half unit | 7.916 | 5.974 | 4.761 | fF |
+| Offset referred to Cx | 8.49 | 11.03 | 13.29 | fF |
+| Op-amp DC gain, VOUT 0.35 V / 1.29 V | 70.5 / 70.1 | 69.0 / 70.0 | 65.3 / 67.4 | dB |
+| Phase 2 loop crossover, Cx 100 / 1640 fF | 22.4 / 14.9 | 23.2 / 15.3 | 22.5 / 14.6 | MHz |
+| CLK falling to the phase 2 switches | 16.6 | 12.0 | 10.0 | ns |
+| Slew rate, code 0 / code 63 step | 52.0 / 55.6 | 66.3 / 66.2 | 79.1 / 72.2 | V/us |
+| VOUT hold after CLK rising | 8.77 | 5.80 | 4.46 | ns |
+| Comparator offset, no mismatch | 0.25 | 0.25 | 0.24 | mV |
+| Comparator decision after CLK rising | 1.19 | 0.80 | 0.63 | ns |
+| Model against transistors, Cx sweep | 0.0052 | 0.0203 | 0.0471 | % FS |
+| Model against transistors, 30 ns after CLK falling | 0.764 | 0.315 | 0.131 | % FS |
+| Model against transistors, 60 to 125.5 ns after CLK falling | 0.087 | 0.072 | 0.236 | % FS |
+
+The fitted lag, end of slewing, scale of tau and turn time constant are in the model records.
 
 The specification's row holds the model within 0.25% of full scale of the transistors over the Cx sweep
-at tt. Through phase 2 the model is within MODEL_LATE of the transistors from 60 ns after CLK falling at
+at tt. Through phase 2 the model is within 0.24% of full scale of the transistors from 60 ns after CLK falling at
 every corner, the 4 MS/s sample included. At 30 ns, while VOUT is still turning from slewing to linear
-settling, it is off by up to MODEL_EARLY, which misses the project's 0.5% row at ss_cold (open item
+settling, it is off by up to 0.76%, which misses the project's 0.5% row at ss_cold (open item
 below). The other SNS capacitance (600 fF, mostly the sensor lead) is a fixed estimate, because it only
 enters the loop-gain and settling terms. The model records, written by `make records`, hold
 nonlinearity in 1 fF steps, a trim at every rest from 100 to 600 fF and the settling terms at each
@@ -238,8 +264,8 @@ with the core extracted. Each picture names its run at the bottom.
 ![VOUT against Cx at the trimmed code](curve_transfer.png)
 
 VOUT at the ADC's sample against Cx, from the rest to the rest plus 1040 fF, at the code that a trim
-gives. The span follows CF's absolute value, which moves with the MIM corner (0.705 V at ss_cold,
-0.913 V at ff_hot).
+gives. The span follows CF's absolute value, which moves with the MIM corner (0.700 V at ss_cold,
+0.918 V at ff_hot).
 
 ![Settling after a full-scale step](curve_settling.png)
 
@@ -254,15 +280,16 @@ feedback through the reset switch) has the higher crossover; phase 2 has a feedb
 
 ![The drawn core](layout_core.png)
 
-The drawn core: bias (26.8 x 20.7 um), op-amp (64.0 x 63.5 um) and switch network with CF
-(167.1 x 58.4 um). The trim array and the comparator stay schematic in this release.
+The drawn core: bias (27.0 x 25.7 um), op-amp (64.0 x 63.5 um) and switch network with CF
+(163.1 x 58.4 um). The trim array and the comparator stay schematic in this release.
 
 ## Open items
 
 Every row of the specification is met in the run named under electrical characteristics, except one
 stretch row. These items are open or limited:
 
-- Input-referred noise misses its stretch row of 0.25 fF rms: the estimate is 0.59 to 1.03 fF rms.
+- Input-referred noise misses its stretch row of 0.25 fF rms: the estimate is 0.62 to 0.91 fF rms,
+  and the row is out of reach for this scheme.
   About half of the phase 1 noise power on SNS lies above 100 MHz, and five changes of size gave at
   best 8% less, so the row needs a different scheme rather than a resize.
 - Noise is an estimate from .noise in each phase, because ngspice has no periodic noise analysis.
