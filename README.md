@@ -94,8 +94,8 @@ to 600 fF, at each corner's parameters) run on the model with the parameters of 
 and are kept in the Model records, written by `make records-from-signoff`. All of them are met.
 
 The span expected in silicon is 0.7997 to 0.7999 V at tt (0.7985 to 0.7986 V extracted), about
-0.701 V at ss_cold (0.6999 V) and 0.919 V at ff_hot (0.9177 V). It is the extracted span corrected for the 1.8 fF of MIM excess that Magic counts in CF and silicon does not build (see Drawn
-core).
+0.701 V at ss_cold (0.6999 V) and 0.919 V at ff_hot (0.9177 V). It is the extracted span corrected
+for the 1.8 fF of MIM excess that Magic counts in CF and silicon does not build (see Drawn core).
 
 The drawn core has its own configuration, signoff/ridcav_core.toml, with one row on each block alone.
 The same run gave DRC with no error (KLayout's deck and Magic's rules), an LVS match for all three cells
@@ -131,7 +131,9 @@ is not there in silicon. With the generator's full metal4 plate that excess was 
 the extracted CF. CF is sized from the kit's model plus the wiring outside the devices, so the span
 expected in silicon is the extracted span times CF extracted / (CF extracted - 1.8 fF), 0.7997 V at tt
 against 0.7985 V extracted. At ss_cold and ff_hot the correction takes CF at the kit's high and low
-MIM values with the wiring unscaled, so those two are estimates.
+MIM values with the wiring unscaled, so those two are estimates. With Cc as drawn the worst phase margin is 64.0 deg
+(ff_hot, phase 1, Cx 1640 fF). The redraw took 84 fF of Cc that was never there and about 1.8 deg of
+margin, and the bias's lower current at ff_hot about 3.7 deg more.
 
 ## CI time
 
