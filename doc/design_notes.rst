@@ -323,7 +323,7 @@ MIM excess that is not built
    plate make 1171 fF. The extracted core reads 1.8 fF more between CF's
    plates (1172.8 fF), so its span at tt is 0.7985 V where silicon should
    give 0.7997 V. Cc's three units carry 0.56 fF of the same excess, and the
-   redraw took 84 fF of false Cc away, which costs about 1.8 deg of phase
+   redraw took 84 fF of false Cc away, which costs about 1.9 deg of phase
    margin on the extracted core. The remaining excess moves no row.
 
 Split of the layout script

@@ -132,7 +132,7 @@ the extracted CF. CF is sized from the kit's model plus the wiring outside the d
 expected in silicon is the extracted span times CF extracted / (CF extracted - 1.8 fF), 0.7997 V at tt
 against 0.7985 V extracted. At ss_cold and ff_hot the correction takes CF at the kit's high and low
 MIM values with the wiring unscaled, so those two are estimates. With Cc as drawn the worst phase margin is 64.0 deg
-(ff_hot, phase 1, Cx 1640 fF). The redraw took 84 fF of Cc that was never there and about 1.8 deg of
+(ff_hot, phase 1, Cx 1640 fF). The redraw took 84 fF of Cc that was never there and about 1.9 deg of
 margin, and the bias's lower current at ff_hot about 3.7 deg more.
 
 ## CI time
