@@ -273,8 +273,10 @@ ff_hot, and lone MIM units extracted with Magic.
        each corner (phase 2 loop crossover against Cx, slew, the phase 2
        delay and the hold), and is compared with the transistors partway
        into phase 2.
-     - Row model_settling at every corner; the settling curve of both
-       views in the model records and the datasheet.
+     - Row model_settling at every corner, still open at ss_cold (0.76%
+       of full scale 30 ns after CLK falling, three attempts in the design
+       notes); the settling curve of both views in the model records and
+       the datasheet.
    * - G3
      - The power bench read 0.82 mW at tt and 1.33 mW at ff_hot, and the
        datasheet gave the typical value alone.
