@@ -16,7 +16,7 @@ xmck3 CKB CK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=
 xmck4 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; edges of about 0.2 ns into 40 fF
 
 * preamplifier
-xmt TN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; three VBP fingers of the bias mirror, 12.5 uA at tt
+xmt TN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; three VBP fingers of the bias mirror, 11 uA at tt
 xme TAIL ENB TN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; enable, a few mV drop
 * The pair's n-well stays on VDD. With the well on the sources the pair kept only 0.13 V
 * from source to drain at ff_hot, and the gain fell to 4.3.

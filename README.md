@@ -204,7 +204,7 @@ CLK falling (row trim_code_phase2_slack).
 | CF | 10 MIM units of 7.45 x 7.45 um (115.9 fF each on the kit's model at tt) and about 12 fF of wiring, 1171 fF at tt |
 | CR unit | 2.30 x 2.30 um MIM, 12.0 fF at tt (14.4 fF high, 9.9 fF low) |
 | Half unit (TRIM) | 1.58 x 1.58 um MIM, 6.0 fF at tt |
-| Op-amp | two-stage Miller, pfet_01v8_lvt input pair of 120/1.5 um, 160 uA tail, 270 uA second stage, Cc 1.87 pF with a 1.4 kohm nulling resistor |
+| Op-amp | two-stage Miller, pfet_01v8_lvt input pair of 120/1.5 um, 146 uA tail, 262 uA second stage at tt, Cc 1.87 pF with a 1.4 kohm nulling resistor |
 | Bias | constant-gm beta multiplier (K = 4) on an n+ diffusion resistor (res_generic_nd, 0.5 x 44 um in two halves), 7.6 uA a branch at tt and 6.8 to 8.4 uA over the corners, with start-up |
 | Clock delay | res_high_po 0.35 x 40 um and an 8 x 8 um MIM between balanced inverters |
 | Reset switch | nfet_01v8 10/0.15 um on the early phase PH1E |
