@@ -66,10 +66,10 @@ signoff: layout
 	signoff run signoff/ridcav_core.toml
 	signoff run signoff/ridcav.toml
 
+# the configurations side by side: the core's short run on two cores, the converter on eight
 test: all unit
 	@status=0; \
-	signoff run signoff/ridcav_core.toml || status=$$?; \
-	signoff run signoff/ridcav.toml || status=$$?; \
+	bash scripts/signoff_all.sh signoff/ridcav_core.toml:2 signoff/ridcav.toml:8 || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # README tables from the last signoff run
@@ -81,6 +81,8 @@ results:
 	$(PYTHON) scripts/results_table.py --datasheet
 	@echo
 	$(PYTHON) scripts/cpu_time.py
+	@echo
+	$(PYTHON) scripts/cpu_time.py --configs ridcav_core ridcav
 
 # power-up with VR2 ahead of VDD, a listed case against the power-up rule
 vr2-first:

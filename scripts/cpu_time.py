@@ -53,11 +53,40 @@ def by_bench(spec_folder):
     return totals
 
 
+def wall_seconds(status_file):
+    """Wall time of one configuration's run, as scripts/signoff_all.sh records it."""
+    try:
+        fields = status_file.read_text().split()
+    except OSError:
+        raise TimeError(f"{status_file}: no record of the run") from None
+    if len(fields) != 2 or not all(field.isdigit() for field in fields):
+        raise TimeError(f"{status_file}: not an exit status and a time")
+    return int(fields[1])
+
+
+def by_config(names, signoff_folder, ci_folder):
+    """{name: (wall seconds, row seconds)} for each configuration of a CI run."""
+    totals = {}
+    for name in names:
+        benches = by_bench(signoff_folder / name / "spec")
+        totals[name] = (wall_seconds(ci_folder / f"{name}.status"),
+                        sum(seconds for _, seconds in benches.values()))
+    return totals
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", type=Path, default=ROOT / "build" / "signoff" / "ridcav" / "spec")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "ridcav.toml")
+    parser.add_argument("--configs", nargs="+", metavar="NAME",
+                        help="instead, wall and row time of each configuration of the last CI run")
     args = parser.parse_args()
+    if args.configs:
+        totals = by_config(args.configs, ROOT / "build" / "signoff", ROOT / "build" / "ci")
+        print("| Configuration | Wall time (min) | Row time (CPU min) |\n|---|---|---|")
+        for name, (wall, rows) in totals.items():
+            print(f"| {name} | {wall / 60:.1f} | {rows / 60:.0f} |")
+        return
     served = {}
     for row in rows_of(args.config):
         served.setdefault(row["figure"].split(".")[0], []).append(row["name"])

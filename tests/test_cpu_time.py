@@ -65,6 +65,22 @@ class RunTime(unittest.TestCase):
         with self.assertRaises(cpu_time.TimeError):
             cpu_time.by_bench(self.folder)
 
+    def test_config_totals(self):
+        deck_run(self.folder / "signoff" / "core" / "spec" / "opamp" / "tt", 1000.0, 1030.0)
+        (self.folder / "ci").mkdir()
+        (self.folder / "ci" / "core.status").write_text("0 245\n")
+        self.assertEqual(cpu_time.by_config(["core"], self.folder / "signoff", self.folder / "ci"),
+                         {"core": (245, 30.0)})
+
+    def test_config_without_record_fails(self):
+        deck_run(self.folder / "signoff" / "core" / "spec" / "opamp" / "tt", 1000.0, 1030.0)
+        (self.folder / "ci").mkdir()
+        with self.assertRaises(cpu_time.TimeError):
+            cpu_time.by_config(["core"], self.folder / "signoff", self.folder / "ci")
+        (self.folder / "ci" / "core.status").write_text("0 soon\n")
+        with self.assertRaises(cpu_time.TimeError):
+            cpu_time.by_config(["core"], self.folder / "signoff", self.folder / "ci")
+
 
 if __name__ == "__main__":
     unittest.main()
