@@ -306,3 +306,79 @@ ff_hot, and lone MIM units extracted with Magic.
      - The testbench includes the parameters that the model bench measured
        at each corner, written by make records with its generator.
      - Row trim_logic_bench with benches/logic_corners.svh.
+
+Review of the whole-macro plan
+------------------------------
+
+The plan to draw the trim array, the comparator and a top cell was read by
+a fresh reviewer with the specification, the rest of the plan, the signoff
+notes, the command's rules for drawn layouts and the project as it stood.
+The review worked cases by reading, with no simulation or layout tool, and
+stopped at five faults. Nothing of the plan had been built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The top cell could not pass LVS against ip/ridcav.spice, whose
+       ridcav_core holds plain wire capacitors and not the leaf
+       subcircuits, and a drawn block's schematic kept its estimated cw_
+       capacitors inside the subcircuit that its layout is matched against.
+     - high
+     - Two views of the top, one simulated with generated wire loads and
+       one for LVS with no C element. A drawn block's schematic loses its
+       cw_ lines when its layout lands.
+     - The trim array and the comparator lost their cw_ lines with their
+       layouts, and their lvs items pass in both configurations. The top's
+       two views come with the top cell, which is not drawn yet.
+   * - M2
+     - The fault cr_msb_unit_missing changed the schematic only, so with
+       the array drawn its faulted copy would no longer match the layout
+       and the run would crash, which is no catch.
+     - high
+     - The patch also draws the missing unit as a dummy tied to VR1 in the
+       array's layout script, and the fault rebuilds the layout.
+     - The faults item of signoff/ridcav.toml. FILLED_M2
+   * - M3
+     - A VSS strap left out between blocks is invisible to LVS, because
+       every block taps the substrate and Magic joins those nets.
+     - medium
+     - The planted top fault breaks VDD or moves a pin, and VSS continuity
+       is a 'tool:' item with a small connectivity check over metal and
+       vias.
+     - Comes with the top cell, which is not drawn yet.
+   * - M4
+     - The 45-minute CI limit left one minute, and extracting the trim
+       array and comparator slows the benches that hold them.
+     - medium
+     - The configurations run side by side (scripts/signoff_all.sh), and
+       the CI time is recorded by bench and by configuration.
+     - The README's CI time section. FILLED_M4
+   * - M5
+     - comparator_offset had 1.7 mV of room, and an interdigitated latch
+       leaves its two cross-over wires on different layers, 0.7 to 1.3 fF
+       apart, which adds 1.7 to 3 mV.
+     - medium
+     - The latch is drawn mirror-symmetric about its axis, with a dummy
+       crossing so that both cross-overs see the same layers.
+     - The node pairs in the design notes, and comparator_offset on the
+       extracted comparator. FILLED_M5
+   * - M6
+     - Top wiring taken from a flat extraction counts the leaf wiring
+       twice and turns coupling into SNS into capacitance to ground.
+     - low
+     - The top's own wiring comes from an extraction with the blocks as
+       black boxes, or the flat total less the leaves'.
+     - Comes with the top cell, which is not drawn yet.
+   * - M7
+     - The LEF would not be built in CI, so the lef check would find no
+       file.
+     - low
+     - lef joins all.
+     - Comes with the top cell, which is not drawn yet.
