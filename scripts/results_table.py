@@ -9,12 +9,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-# A bench whose every cell is drawn reads "configured"; one with a cell on its schematic
-# (the trim array or the comparator) reads "schematic", while the drawn core in it is
-# still extracted.
+# A bench whose every cell is drawn reads "configured". "schematic" would mean a cell of
+# the bench still simulated from its schematic beside the extracted ones.
 VIEWS = {"schematic": "mixed", "configured": "extracted", "layout": "extracted"}
 # Benches that judge no analog netlist of their own
-BENCH_VIEWS = {"logic": "RTL and gates", "flow": "routed gates", "model": "model against mixed"}
+BENCH_VIEWS = {"logic": "RTL and gates", "flow": "routed gates", "model": "model against extracted"}
 
 
 class TableError(Exception):
