@@ -209,14 +209,4 @@ xhnu both hup VR2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 xhnd both hdn VR1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xch SNS both sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 
-* wiring, unit bottom plates included
-cw_bot0 bot0 VSS 4f
-cw_bot1 bot1 VSS 5f
-cw_bot2 bot2 VSS 6f
-cw_bot3 bot3 VSS 8f
-cw_bot4 bot4 VSS 12f
-cw_bot5 bot5 VSS 20f
-cw_both both VSS 4f
-cw_sns SNS VSS 15f
-
 .ends ridcav_trim_array

@@ -160,11 +160,14 @@ def unit_sizes():
     sys.path.insert(0, str(ROOT / "layout"))
     import ridcav_opamp
     import ridcav_switches
+    import ridcav_trim_array
 
     units = [("CF unit", ridcav_switches.CF_UNIT, ridcav_switches.CF_UNIT),
              ("Cc unit", ridcav_opamp.CC_UNIT, ridcav_opamp.CC_UNIT)]
     for name, size in ridcav_switches.DELAY_CAPS.items():
         units.append((f"delay {name}", size, size))
+    units += [("CR unit", ridcav_trim_array.UNIT, ridcav_trim_array.UNIT),
+              ("half unit", ridcav_trim_array.HALF, ridcav_trim_array.HALF)]
     return units
 
 

@@ -26,8 +26,8 @@ power-up rule and the tester's trim procedure. A real-number SystemVerilog model
     bias ──VBP,VBN──► op-amp, comparator            comparator (VOUT against VR1, on CLK, EN = TRIM) ──► CMP
                                                     trim logic (CMP in; CODE, TRIM, DONE out)
 
-The core (bias, op-amp and switch network) is drawn; the trim array, the comparator and the trim logic
-stay schematic or RTL.
+The core (bias, op-amp and switch network) and the trim array are drawn; the comparator and the trim
+logic stay schematic or RTL.
 
 ## Results
 
