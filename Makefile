@@ -23,7 +23,7 @@ $(BUILD)/rtl/ridcav_trim_synth.v: rtl/ridcav_trim.sv
 	mkdir -p $(@D)
 	yosys -q -p "read_slang $<; synth -top ridcav_trim; check -assert; write_verilog -noattr $@"
 
-# the drawn core, one script a block on the shared module
+# the drawn blocks, one script a block on the shared module
 LAYOUT := $(BUILD)/gds/ridcav_bias.gds $(BUILD)/gds/ridcav_opamp.gds $(BUILD)/gds/ridcav_switches.gds \
 	$(BUILD)/gds/ridcav_trim_array.gds
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)

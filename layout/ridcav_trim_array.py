@@ -226,8 +226,8 @@ def draw_trim_array(layout, scratch):
     # rails, implants and well
     tap_strip(sheet, gate_x[0] - 0.7, gate_east, vss_y, "psdm")
     tap_strip(sheet, gate_x[0] - 0.7, gate_east, vdd_y, "nsdm")
-    sheet.wire("met1", [(west, vss_y), (gate_x[0] - 0.7, vss_y)], 0.5)
-    sheet.wire("met1", [(west, vdd_y), (gate_x[0] - 0.7, vdd_y)], 0.5)
+    sheet.box("met1", west, vss_y - 0.25, gate_x[0] - 0.7, vss_y + 0.25)
+    sheet.box("met1", west, vdd_y - 0.25, gate_x[0] - 0.7, vdd_y + 0.25)
     for layer, insts in (("nsdm", n_insts), ("psdm", [p for p in p_insts if p])):
         index = sheet.layer(layer)
         boxes = [inst.cell.bbox_per_layer(index).transformed(inst.trans) for inst in insts]
@@ -281,8 +281,8 @@ def draw_trim_array(layout, scratch):
 
     # supplies and references on the west edge, VR1 down to the dummy ring
     ring_x = column_x[0]
-    vias[("VR1", "VR1")] += [west, ring_x]
-    vias[("VR2", "VR2")] += [west]
+    vias[("VR1", "VR1")] += [west + 0.16, ring_x]
+    vias[("VR2", "VR2")] += [west + 0.16]
     sheet.box("met3", ring_x - 0.185, grid_top - 0.1, ring_x + 0.185, grid_top + TAB)
     sheet.cut("via2", ring_x, grid_top + TAB_VIA)
     sheet.wire("met2", [(ring_x, grid_top + TAB_VIA), (ring_x, track_y["VR1"])], 0.3)
