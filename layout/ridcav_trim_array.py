@@ -18,9 +18,9 @@ UNIT = 2.3
 HALF = 1.58
 PLATE = UNIT + 2 * MIM_SURROUND
 
-# Magic wants 1.34 um from a bottom plate's metal3 to any other unit's CAPM, and
-# KLayout 1.2 um between plates, so columns stand 1.2 um apart and the channels
-# that take the plate tabs 1.6 um.
+# Magic wants 1.34 um from a bottom plate's metal3 to any other unit's CAPM, so
+# plates stand 1.2 um apart (1.4 um to the next CAPM), and 1.6 um across the
+# channels that take the 0.365 um plate tabs.
 COLUMN_GAP = 1.2
 SNS_GAP = 1.2
 TAB_GAP = 1.6
