@@ -315,9 +315,12 @@ MIM excess that is not built
    delay xcd0        8 x 8         133.26    133.44        0.181 (0.14)
    delay xcd1        5 x 5         53.28     53.46         0.173 (0.33)
    delay xcd2, xcd3  6 x 6         75.94     76.12         0.177 (0.23)
+   CR unit           2.3 x 2.3     12.08     12.23         0.150 (1.24)
+   CR half unit      1.58 x 1.58   6.02      6.15          0.131 (2.18)
    ================  ============  ========  ============  ============
 
-   The table is the output of make mim on commit 2653d97. The kit's width bias matters here: a 7.25 um unit is 109.9 fF at
+   The first five lines are the output of make mim on commit 2653d97, the
+   two CR lines of make mim on the drawn trim array (commit 6f9eb0f). The kit's width bias matters here: a 7.25 um unit is 109.9 fF at
    tt, not 110.6 fF. CF is now sized from the model plus the wiring outside
    the devices. Ten 7.45 um units and about 12 fF of SNS bus over the CFR
    plate make 1171 fF. The extracted core reads 1.8 fF more between CF's
@@ -337,13 +340,59 @@ Implant slot under the bias resistor
    0.38 um against xm8's guard ring, which KLayout's deck flagged. A psdm
    box now fills the gap, clear of the resistor's own nsdm.
 
+Trim array floorplan
+   The array is a grid of 16 by 4 CR units at a 3.9 um column pitch inside a
+   ring of 44 dummies tied to VR1. Bits 4 and 5 are split point-symmetric
+   about the centre, and bits 0 to 3 and the half unit sit in the middle.
+   Four unit rows face two gaps, so SNS is two metal4 bus lines joined by a
+   spine on the west edge, where its pin meets CF's SNS bus. Each bottom
+   plate has a metal3 tab into the channel on its far side, and one metal2
+   track a unit runs under the plates to a metal1 bus a bit between the grid
+   and the gate row. The extracted array puts 31.1 fF of wiring on SNS:
+   21.1 fF to the bottom plates (0.331 fF a unit, equal for every bit, of
+   which 0.15 fF is the MIM excess above), 4.1 fF to VR1 and 5.9 fF to VSS,
+   and nothing to the phases, gate nodes or code lines.
+
+Trim array gate row too tight
+   The first gate row had a 1.4 um column pitch with its risers 0.5 um off
+   each column centre. A via1 pad then sat 0.125 um from the next column's
+   riser, and two pads on one track 0.12 um apart, so KLayout flagged 87
+   m1.2 errors and Magic 397 met1.2. The risers now sit 0.48 um off centre at
+   a 1.45 um pitch, which leaves 0.17 um between pads. Bit 5's plate drop
+   also left its switch through a via1 at the middle of the drain strip,
+   whose pad left a 0.11 um notch under the riser's jog. The via now sits at
+   the strip's bottom end.
+
+Trim array bench
+   The array's own bench (benches/trim_array.sp) first read each bit's
+   charge with meas integ of the SNS source current, and the weights moved
+   by up to 0.1 LSB with the time step. A current-controlled source into
+   1 F now integrates the charge, and the weights no longer depend on the
+   step. The 32-unit bit reads within 0.001 LSB of 32 units of the lower
+   bits at every corner (row core_trim_msb).
+
+Trim range on the drawn array
+   The range is judged at ff_hot on the kit's model value. The bench's
+   offset there is 13.3 fF, so a 600 fF rest needs 613.3 fF against
+   63 x 9.872 = 621.9 fF in the array, 0.87 LSB to spare. The array's real
+   wiring adds about 11 fF, so silicon should trim to about code 61, and
+   Magic's excess adds 9.5 fF more, which is why the extracted runs end at
+   code 60. No change was needed. In one of the 16 samples at ff_hot and
+   600 fF the comparator rejected the code 60 trial with VOUT 4.32 mV above
+   VR1, which is that sample's comparator offset, and the trim ended at 59
+   with 11.5 fF of baseline error, inside its row.
+
 Planted faults on drawn blocks
    The start-up fault first changed only the bias schematic. Once the bias
    was simulated from its layout, the faulted copy no longer matched its
    layout, the extraction failed and the run crashed, which is no catch. The
    fault now leaves the injector's drain open in the schematic and in the
    layout alike, and startup_time reads 6 us (the rest of the run) at every
-   corner.
+   corner. The CR unit fault met the same end once the array was drawn, so
+   its patch turns the missing unit's site into a dummy tied to VR1 and the
+   fault rebuilds the layout. On a patched copy the array still matches,
+   with 31 units on bit 5, and model_error reads 0.71% at the 600 fF rest,
+   the missing unit's 7.3 fF at code 51.
 
 Model and logic
 ---------------
