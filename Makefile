@@ -24,7 +24,7 @@ $(BUILD)/rtl/ridcav_trim_synth.v: rtl/ridcav_trim.sv
 	yosys -q -p "read_slang $<; synth -top ridcav_trim; check -assert; write_verilog -noattr $@"
 
 # the drawn core, one script a block on the shared module
-LAYOUT := $(BUILD)/gds/ridcav_bias.gds $(BUILD)/gds/ridcav_opamp.gds $(BUILD)/gds/ridcav_switches.gds
+LAYOUT := $(BUILD)/gds/ridcav_bias.gds $(BUILD)/gds/ridcav_opamp.gds $(BUILD)/gds/ridcav_switches.gds $(BUILD)/gds/ridcav_comparator.gds
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 layout: $(LAYOUT)

@@ -60,12 +60,4 @@ xmb6 B2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 nf=1 ad=0.435 as=0.435 p
 xmo1 OUT QB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; CMP wire and logic input, about 30 fF
 xmo2 OUT QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; CMP wire and logic input, about 30 fF
 
-* estimated wiring
-cw_tail TAIL VSS 8f ; wide pair, common centroid
-cw_oa OA VSS 6f ; preamplifier to latch
-cw_ob OB VSS 6f ; preamplifier to latch
-cw_sl SL VSS 3f ; latch tail strap
-cw_ckb CKB VSS 5f ; clock to tail and four resets
-cw_xa XA VSS 2f ; latch to its buffer
-cw_xb XB VSS 2f ; latch to its buffer
 .ends ridcav_comparator

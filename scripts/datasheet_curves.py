@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/ridcav.toml"
-CORE = ["ridcav_bias", "ridcav_opamp", "ridcav_switches"]
+CORE = ["ridcav_bias", "ridcav_opamp", "ridcav_switches", "ridcav_comparator"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ["ridcav_bias", "ridcav_opamp", "ridcav_switches", "ridcav_trim_array", "ridcav_comparator"]
-CORE = ["ridcav_bias", "ridcav_opamp", "ridcav_switches"]
+CORE = ["ridcav_bias", "ridcav_opamp", "ridcav_switches", "ridcav_comparator"]
 STEPS = 11
 STEP_FF = 104.0
 
@@ -30,7 +30,7 @@ def typical_header(folder):
 
 
 def block_netlist(folder):
-    """The drawn core as extracted (make extract), the trim array and comparator as schematics."""
+    """The drawn blocks as extracted (make extract), the trim array as its schematic."""
     texts = []
     for name in BLOCKS:
         extracted = ROOT / "build" / "extracted" / f"{name}.spice"
