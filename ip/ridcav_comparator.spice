@@ -24,6 +24,11 @@ xm1 OA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1.5 nf=8 ad=23.2 as=29 p
 xm2 OB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 ; matched to xm1
 xr1 OA VSS VSS sky130_fd_pr__res_high_po w=0.69 l=166 ; 73 kohm, output common mode 0.35 to 0.59 V, gain 6.5 to 8
 xr2 OB VSS VSS sky130_fd_pr__res_high_po w=0.69 l=166 ; matched to xr1
+* The latch's reset at CLK falling kicks OA and OB by up to 1 V, and the pair's gate-drain
+* coupling carries part of that to VOUT just as the reset switch lets go of SNS. xc1 and xc2
+* cut the swing, which the drawn pair's wiring had made worth 0.2 LSB of trim at ff_hot.
+xc1 OA VSS sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 ; 200 fF at tt, preamplifier time constant about 25 ns
+xc2 OB VSS sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 ; matched to xc1
 
 * StrongARM latch, decides on CLK rising
 * lvt inputs, because a standard-Vt pair with its gates at 0.55 V took 8 ns to decide at ss_cold.

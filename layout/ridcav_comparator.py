@@ -2,12 +2,16 @@
 
 import klayout.db as db
 
-from ridcav_layout import LAYER, Sheet, build, generate, snap, tap_ring, terminals
+from ridcav_layout import LAYER, MIM_SURROUND, Sheet, build, generate, mim, snap, tap_ring, terminals
+
+PAIR_CONTACTS = {"diffcov": 20, "viasrc": 20, "viadrn": 20}
 
 DEVICES = {
-    # xm1 and xm2 in one row, two fingers at a time
-    "pair_row": ("pfet_01v8_lvt", {"w": 20, "l": 1.5, "nf": 16, "guard": 0}),
-    "pair_dummy": ("pfet_01v8_lvt", {"w": 20, "l": 1.5, "nf": 1, "guard": 0}),
+    # xm1 and xm2 in one row, two fingers at a time. The sources and drains are contacted
+    # over the middle fifth of each finger only: full-width strips put 12 fF between OA and
+    # INP, and the latch's reset kick through it reached SNS as 0.2 LSB in a trim.
+    "pair_row": ("pfet_01v8_lvt", {"w": 20, "l": 1.5, "nf": 16, "guard": 0, **PAIR_CONTACTS}),
+    "pair_dummy": ("pfet_01v8_lvt", {"w": 20, "l": 1.5, "nf": 1, "guard": 0, **PAIR_CONTACTS}),
     "xmt": ("pfet_01v8", {"w": 2, "l": 0.5, "nf": 3, "botc": 0}),
     "xme": ("pfet_01v8", {"w": 4, "l": 0.18, "nf": 1, "botc": 0}),
     # xr1 and xr2: nine legs that Magic reads as 166 um in all
@@ -86,6 +90,7 @@ PAIR_HALF = 11.5    # pair row centre to its ring, room for the gate buses
 CKB_X = 13.8        # CKB runs up both sides of the latch
 RN_X = 12.9         # RN leaves the latch here for the SR latch
 VSS_X = 21.5        # VSS strap up the east side to the load resistors
+KICK_CAP = 9.8      # side of xc1 and xc2, equal to the schematic's
 EAST = 22.5
 
 # input pair finger pairs west to east, A = xm1 (INP, OA), B = xm2 (INN, OB). The
@@ -393,14 +398,14 @@ def draw_comparator(layout, scratch):
     # tail, OA and OB buses
     strips, pads, _ = terminals(sheet, row)
     pair_strips = strips
-    bus_y = {"TAIL": (row_y + 5.0, row_y - 5.0), "OA": (row_y + 1.5,), "OB": (row_y - 1.5,)}
+    bus_y = {"TAIL": (row_y + 1.35, row_y - 1.35), "OA": (row_y + 0.45,), "OB": (row_y - 0.45,)}
     nets = []
     for k, strip in enumerate(strips):
         nets.append("TAIL" if k % 2 == 0 else ("OA" if PAIR_PATTERN[k // 2] == "A" else "OB"))
     for net, ys in bus_y.items():
         xs = [strip.x for strip, name in zip(strips, nets) if name == net]
         for y in ys:
-            sheet.wire("met2", [(min(xs) - 0.2, y), (max(xs) + 0.2, y)], 0.8)
+            sheet.wire("met2", [(min(xs) - 0.2, y), (max(xs) + 0.2, y)], 0.4)
             for x in xs:
                 sheet.cut("via1", x, y)
 
@@ -418,13 +423,14 @@ def draw_comparator(layout, scratch):
         sheet.wire("met1", [(x, left.y), (x, y)], 0.3)
         sheet.cut("via1", x, y)
         gate_x[device].append(x)
-    sheet.wire("met2", [(min(gate_x["A"]), inp_y), (EAST, inp_y)], 0.4)
-    sheet.wire("met2", [(min(gate_x["B"]), inn_y), (EAST, inn_y)], 0.4)
+    # both run the full width, so OA and OB cross them alike
+    sheet.wire("met2", [(-EAST, inp_y), (EAST, inp_y)], 0.4)
+    sheet.wire("met2", [(-EAST, inn_y), (EAST, inn_y)], 0.4)
 
     # tail source and enable switch
     xme_x = -ring_half - RING - 0.8 - half_width(dev["xme"])
     xmt_x = xme_x - half_width(dev["xme"]) - GAP - half_width(dev["xmt"])
-    tail_y = row_y - 5.0
+    tail_y = bus_y["TAIL"][1]
     tn_y = tail_y + 1.6
     xme = sheet.place(dev["xme"], xme_x, tail_y + 0.8)
     xmt = sheet.place(dev["xmt"], xmt_x, tn_y)
@@ -432,7 +438,7 @@ def draw_comparator(layout, scratch):
         tie(sheet, bars(sheet, inst)[0], vdd_y)
     strips, xme_pads, _ = terminals(sheet, xme)
     sheet.cut("via1", strips[1].x, tail_y)
-    sheet.wire("met2", [(strips[1].x, tail_y), (pair_strips[0].x, tail_y)], 0.8)
+    sheet.wire("met2", [(strips[1].x, tail_y), (pair_strips[0].x, tail_y)], 0.4)
     sheet.cut("via1", strips[0].x, tn_y)
     tn_x = [strips[0].x]
     xmt_strips, xmt_pads, _ = terminals(sheet, xmt)
@@ -491,8 +497,23 @@ def draw_comparator(layout, scratch):
         end_contact(sheet, vss_x, vss_y)
         sheet.box("met1", vss_x - 0.2, vss_y, vss_x + 0.2, inner[3] + 0.1)
 
-    # VSS strap to the resistor ring
-    top = inner[1] - RING / 2
+    # xc1 and xc2 beside the resistor ring, top plates down onto the OA and OB runs
+    plate = KICK_CAP / 2 + MIM_SURROUND
+    cap_x = inner[2] + RING + 0.6 + plate
+    cap_y = jog_y + STRAP / 2 + 1.4 + plate
+    for sign in (-1, 1):
+        x = sign * cap_x
+        _, bottom, lead = mim(sheet, KICK_CAP, KICK_CAP, x, cap_y, "bottom")
+        sheet.wire("met3", [(sign * oa_x, jog_y), (x, jog_y)], STRAP)
+        sheet.box("met4", lead.left, jog_y, lead.right, lead.bottom)
+        sheet.cut("via3", x, jog_y)
+        ring_x = sign * (inner[2] + RING / 2)
+        tab = (bottom.bottom + bottom.top) / 2
+        sheet.box("met3", ring_x - sign * 0.25, tab - 0.25, x, tab + 0.25)
+        sheet.via(ring_x, tab, "met1", "met3")
+
+    # VSS strap to the resistor ring's far corner, away from the OB run
+    top = inner[3] + RING / 2
     sheet.box("met1", VSS_X - 0.5, 0.0, VSS_X + 0.5, top + 0.25)
     sheet.box("met1", inner[2], top - 0.25, VSS_X, top + 0.25)
 
