@@ -25,7 +25,7 @@ $(BUILD)/rtl/ridcav_trim_synth.v: rtl/ridcav_trim.sv
 
 # the drawn blocks, one script a block on the shared module
 LAYOUT := $(BUILD)/gds/ridcav_bias.gds $(BUILD)/gds/ridcav_opamp.gds $(BUILD)/gds/ridcav_switches.gds \
-	$(BUILD)/gds/ridcav_trim_array.gds
+	$(BUILD)/gds/ridcav_trim_array.gds $(BUILD)/gds/ridcav_comparator.gds
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 layout: $(LAYOUT)
