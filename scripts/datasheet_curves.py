@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's curves (doc/curve_*.png), from signoff sim runs on the extracted core."""
+"""The datasheet's curves (doc/curve_*.png), from signoff sim runs on the five extracted blocks."""
 
 import argparse
 import datetime
@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/ridcav.toml"
-CORE = ["ridcav_bias", "ridcav_opamp", "ridcav_switches", "ridcav_comparator"]
+CORE = ["ridcav_bias", "ridcav_opamp", "ridcav_switches", "ridcav_trim_array", "ridcav_comparator"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
@@ -183,7 +183,7 @@ def read_record(runs):
 
 
 def footnote(state, corners):
-    return f"make curves, commit {state['commit']}, {state['date']}, extracted core, {'/'.join(corners)}"
+    return f"make curves, commit {state['commit']}, {state["date"]}, extracted blocks, {'/'.join(corners)}"
 
 
 def bench_folder(runs, bench):

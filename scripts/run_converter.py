@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """One trim at typical, then conversions across the Cx range at the trimmed code, on the
-extracted core."""
+five extracted blocks."""
 
 import argparse
 import importlib.util
@@ -12,7 +12,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ["ridcav_bias", "ridcav_opamp", "ridcav_switches", "ridcav_trim_array", "ridcav_comparator"]
-CORE = ["ridcav_bias", "ridcav_opamp", "ridcav_switches", "ridcav_comparator"]
 STEPS = 11
 STEP_FF = 104.0
 
@@ -30,16 +29,13 @@ def typical_header(folder):
 
 
 def block_netlist(folder):
-    """The drawn blocks as extracted (make extract), the trim array as its schematic."""
+    """The five drawn blocks as extracted (make extract)."""
     texts = []
     for name in BLOCKS:
         extracted = ROOT / "build" / "extracted" / f"{name}.spice"
-        if name in CORE:
-            if not extracted.exists():
-                raise trim.MeasureError(f"{extracted} is missing: run make extract")
-            texts.append(extracted.read_text())
-        else:
-            texts.append((ROOT / "ip" / f"{name}.spice").read_text())
+        if not extracted.exists():
+            raise trim.MeasureError(f"{extracted} is missing: run make extract")
+        texts.append(extracted.read_text())
     path = folder / "cells.spice"
     path.write_text("\n".join(texts))
     return path
@@ -74,7 +70,7 @@ def plot(points, code, rest, path):
     axes.plot([cx for cx, _ in points], [vout for _, vout in points], "o-", markersize=3)
     axes.set_xlabel("Cx (fF)")
     axes.set_ylabel("VOUT (V)")
-    axes.set_title(f"tt, extracted core: rest {rest:g} fF, code {code}", fontsize=9)
+    axes.set_title(f"tt, extracted blocks: rest {rest:g} fF, code {code}", fontsize=9)
     axes.grid(True, linewidth=0.4)
     figure.tight_layout()
     figure.savefig(path)

@@ -112,6 +112,7 @@ class Runs(unittest.TestCase):
             curves.check_extracted(run)
         (run / "cells.spice").write_text("* ridcav_bias, extracted by Magic\n* ridcav_opamp\n"
                                          "* ridcav_switches, extracted by Magic\n"
+                                         "* ridcav_trim_array, extracted by Magic\n"
                                          "* ridcav_comparator, extracted by Magic\n")
         with self.assertRaisesRegex(curves.CurveError, "ridcav_opamp not simulated"):
             curves.check_extracted(run)
