@@ -183,7 +183,7 @@ def read_record(runs):
 
 
 def footnote(state, corners):
-    return f"make curves, commit {state['commit']}, {state["date"]}, extracted blocks, {'/'.join(corners)}"
+    return f"make curves, commit {state['commit']}, {state['date']}, extracted blocks, {'/'.join(corners)}"
 
 
 def bench_folder(runs, bench):
