@@ -149,6 +149,92 @@ Comparator offset above its budget
    baseline row still has room (8.9 fF worst of 18 samples against 20 fF),
    and we keep the design until the mismatch runs of every corner are in.
 
+Kickback of the drawn comparator into VOUT
+   The first drawn comparator met its own rows but missed trim_rounding by
+   one code at ff_hot (31.9 and 20.75 LSB) and at tt (20.75 LSB). In the
+   trim bench it moved VOUT by -2.07 mV at every search step against the
+   schematic comparator, about 0.22 LSB. When the latch resets at CLK
+   falling it pulls OA and OB down by 0.8 to 1.1 V, and the pair's
+   gate-to-drain wiring carries part of that into VOUT just as the reset
+   switch lets go of SNS, where it stays as charge. Scratch runs on the
+   extracted netlist pinned it down:
+
+   =======================================  ===============================
+   Change to the extracted comparator       Shift against the schematic
+   =======================================  ===============================
+   none                                     -2.07 mV
+   OA/OB to INP/INN capacitors removed      within 0.3 mV
+   all CKB capacitance removed              -2.07 mV
+   maximum time step 0.2 ns                 -2.07 mV
+   all comparator capacitance removed       0 mV
+   =======================================  ===============================
+
+   Full-width drain strips beside the gates had put 12 fF between OA and
+   INP. Contacting the pair over the middle fifth of each finger brings it
+   to 3.3 fF, which fixed tt, but ff_hot still moved by -2.04 mV, and the
+   schematic comparator itself keeps only 0.73 mV of the ideal 2.2 mV at
+   the deciding step there. A 200 fF MIM capacitor from each of OA and OB
+   to VSS (xc1, xc2) cuts the reset kick to -0.29 V, and trim_rounding
+   holds at every corner. 100 fF a side left 0.52 mV at the deciding step
+   and 200 fF 1.09 mV. The preamplifier's time constant grows to about
+   25 ns, and OA and OB are back within 1 mV long before the next decision.
+   The Magic excess of this 9.8 um unit has not been measured with make mim.
+
+Comparator layout
+   The input pair is one row of eight finger pairs in the order ABBABAAB
+   with a dummy at each end, which is common centroid and maps onto itself
+   under the latch's mirror. The loads are the generator's own nine-leg
+   serpentines, drawn as mirror images side by side. The latch is mirrored
+   about its axis, with XA and XB between two VSS shields. Every XA and XB
+   riser spans both tracks, so each net crosses the other twice on the same
+   layers, and the two tracks are the same length (11.185 um). xml0 is two
+   8 um fingers at the latch's ends, so CKB never enters the latch.
+   From the extracted netlist (every capacitor on the net summed):
+
+   ========  =========  =========  ===========
+   Pair      First fF   Second fF  Difference
+   ========  =========  =========  ===========
+   XA / XB   8.121      8.119      0.002
+   PA / PB   7.519      7.517      0.002
+   OA / OB   20.720     20.727     0.007
+   ========  =========  =========  ===========
+
+   CKB couples 20 to 40 aF into PA, PB, XA and XB, only through the resets'
+   own terminals, equal within 4 aF a side. CLK, CK and CKN show no
+   coupling to them.
+
+Comparator layout failures
+   The first guard ring ties put mcons 0.34 um apart, 0.17 um of space
+   against 0.19 um, and the pitch is now 0.36 um. A full via1 pad on a
+   reset's gate pad came 0.115 um from the drain strips. Moving it below
+   the pad touched the metal1 that ties the ring to VSS, and LVS showed CKB
+   shorted to VSS. The via now sits on the pad with the narrow metal1
+   enclosure across. The pair's tap ring nsdm stood 0.365 um from the latch
+   PMOS rings against 0.38 um, and moved up 0.1 um. TN and TAIL first left
+   xme at one height and overlapped, and with TN moved up it ran through
+   xmt's gate pads into VBP. xme and xmt are now placed so that TN crosses
+   inside both diffusions. Nine 18.37 um legs read 164.85 um in Magic, so
+   the legs are 18.5 um and read 166.02 um. The first MIM plates on OA and
+   OB sat 0.3 um from the OA and OB metal3 runs against 1.2 um, and a west
+   tab that missed the ring left one bottom plate open in LVS. The INP bus
+   first ended under the OB run and the VSS strap met the resistor ring
+   beside it, which put 0.124 fF between OA and OB. Both gate buses now run
+   the full width and the strap meets the ring's far corner, 0.007 fF.
+
+Comparator bench kick
+   The first drawn comparator read 1.24 mV with no mismatch at ff_hot in
+   the comparator bench, against 0.24 mV on the schematic. The bench's INP
+   has 0.5 pF against VR1's 10 pF, so the decision kick (INP up 12.5 mV, VR1
+   up 1.9 mV) was not common mode. The final drawing, whose pair is
+   contacted over a fifth of each finger, reads 0.243 mV.
+
+Mismatch draws follow the netlist
+   Removing the cw_ lines moved the schematic's 16 samples at ff_hot from
+   -4.26 to 2.24 mV to -2.26 to 4.74 mV, while the trip without mismatch
+   stayed at 0.242 mV. The seeds are fixed, but which device gets which
+   draw follows the order of the netlist, so worst-of-16 figures from two
+   netlists compare different draws.
+
 Logic stepping twice per period
    The adc_bridge on CLK had separate low and high thresholds. The band
    between them reads as unknown, and the logic counted 1 to x to 0 as two
