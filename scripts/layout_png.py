@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of the drawn core for the README: its cells side by side, from build/gds."""
+"""Picture of the drawn blocks for the README: the cells side by side, from build/gds."""
 
 import argparse
 import os
@@ -18,13 +18,13 @@ GAP_UM = 10.0
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds")
-    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "layout_core.png")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "layout_blocks.png")
     args = parser.parse_args()
 
-    # one layout with the three cells in a row, bottoms aligned
+    # one layout with the cells in a row, bottoms aligned
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("ridcav_core_view")
+    top = layout.create_cell("ridcav_blocks_view")
     x = 0.0
     for name in CELLS:
         source = db.Layout()
@@ -35,7 +35,7 @@ def main():
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
         top.shapes(layout.layer(235, 4)).insert(db.DText(name, db.DTrans(x, box.height() + 2)))
         x += box.width() + GAP_UM
-    path = ROOT / "build" / "gds" / "ridcav_core_view.gds"
+    path = ROOT / "build" / "gds" / "ridcav_blocks_view.gds"
     layout.write(str(path))
 
     view = lay.LayoutView()
