@@ -26,8 +26,9 @@ power-up rule and the tester's trim procedure. A real-number SystemVerilog model
     bias ──VBP,VBN──► op-amp, comparator            comparator (VOUT against VR1, on CLK, EN = TRIM) ──► CMP
                                                     trim logic (CMP in; CODE, TRIM, DONE out)
 
-The core (bias, op-amp and switch network) and the trim array are drawn; the comparator and the trim
-logic stay schematic or RTL.
+All five analog blocks (bias, op-amp, switch network, trim array and comparator) are drawn and
+simulated from their extracted layouts. The wires between them are still estimates, and the top cell
+that places them is not drawn yet. The trim logic is RTL, synthesised and routed on its own.
 
 ## Results
 
@@ -95,7 +96,7 @@ and are kept in the Model records, written by `make records-from-signoff`. All o
 
 The span expected in silicon is 0.7997 to 0.7999 V at tt (0.7985 to 0.7986 V extracted), about
 0.701 V at ss_cold (0.6999 V) and 0.919 V at ff_hot (0.9177 V). It is the extracted span corrected
-for the 1.8 fF of MIM excess that Magic counts in CF and silicon does not build (see Drawn core).
+for the 1.8 fF of MIM excess that Magic counts in CF and silicon does not build (see Drawn blocks).
 
 The drawn core has its own configuration, signoff/ridcav_core.toml, with one row on each block alone.
 The same run gave DRC with no error (KLayout's deck and Magic's rules), an LVS match for all three cells
@@ -107,15 +108,17 @@ and these rows:
 | core_bias_startup | bias_startup.settle_us | <= 2 us | 0 | 0 | 0 | tt | extracted | met |
 | core_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.509 | 6.097 | 4.073 | ff_hot | extracted | met |
 
-## Drawn core
+## Drawn blocks
 
-![The drawn core: ridcav_bias, ridcav_opamp and ridcav_switches](doc/layout_core.png)
+![The five drawn blocks: ridcav_bias, ridcav_comparator, ridcav_opamp, ridcav_switches and ridcav_trim_array](doc/layout_blocks.png)
 
 | Cell | Size (um) | Area (um2) | Matching |
 |---|---|---|---|
 | ridcav_bias | 27.0 x 25.7 | 693 | 1:4 NMOS pair interdigitated with dummies, PMOS mirror A B B A with dummies, the diffusion resistor in two equal halves |
 | ridcav_opamp | 64.0 x 63.5 | 4063 | input pair in common centroid over two rows (ABBA / BAAB) with end dummies, NMOS mirror ABBAABBA with dummies, Cc as one 3 x 1 array |
 | ridcav_switches | 163.1 x 58.4 | 9515 | CF as a 5 x 2 array inside a ring of 18 dummy units, the two non-overlap RC delays drawn alike |
+| ridcav_trim_array | 95.6 x 43.1 | 4118 | 16 x 4 CR units inside a ring of 44 dummies tied to VR1, bits 4 and 5 split point-symmetric about the centre, the smaller bits and the half unit in the middle |
+| ridcav_comparator | 67.9 x 71.6 | 4861 | input pair ABBABAAB with end dummies, loads as mirrored serpentines, the latch mirrored about its axis with equal cross-over tracks |
 
 The picture is made by `make figures` (scripts/layout_png.py). Each block is drawn by its own klayout.db
 script in layout/, which places the kit's Magic device generators' output and draws every wire, on a
@@ -237,7 +240,7 @@ datasheet).
     make results     # the README's tables from the last signoff runs
     make crossings   # each block's shortest bench once at the crossings; writes its table into doc/design_notes.rst
     make mim         # one unit of each MIM type drawn and extracted alone, against the kit's model
-    make figures     # the picture of the drawn core
+    make figures     # the picture of the drawn blocks
     make curves      # the datasheet's curves (VOUT against Cx, settling, loop gain) from runs on the extracted core
     make records     # linearity in 1 fF steps, a trim at every rest and the phase 2 settling, on the model with each
                      # corner's parameters; also writes the logic testbench's corner cases

@@ -118,9 +118,8 @@ One conversion, as the ADC sees it:
 Every figure below comes from one sign-off run, `bash .ci/run` in a fresh clone of commit 8580477 on 2026-12-23, with ../shared beside it and an empty HOME. signoff/ridcav_core.toml ended in SIGNOFF PASS, and signoff/ridcav.toml in SIGNOFF OPEN with one open item, the model's settling row (open items below). The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Min and max cover the three
 corners, the row's conditions and, where marked, 16 fixed-seed mismatch samples at each corner. Typ is
-the worst value at tt. The view says what was simulated: "extracted" is the drawn core from its layout
-(capacitance only), and "mixed" is the drawn core extracted with the trim array and the comparator
-from their schematics.
+the worst value at tt. The view says what was simulated: "extracted" is the five drawn blocks from their
+layouts (capacitance only), with the estimated wires between them.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
 |---|---|---|---|---|---|---|---|
@@ -278,10 +277,11 @@ Loop gain inside the converter, with CLK held in each phase, at both ends of Cx 
 feedback through the reset switch) has the higher crossover; phase 2 has a feedback factor of 0.26 to
 0.44.
 
-![The drawn core](layout_core.png)
+![The drawn blocks](layout_blocks.png)
 
-The drawn core: bias (27.0 x 25.7 um), op-amp (64.0 x 63.5 um) and switch network with CF
-(163.1 x 58.4 um). The trim array and the comparator stay schematic in this release.
+The five drawn blocks: bias (27.0 x 25.7 um), comparator (67.9 x 71.6 um), op-amp (64.0 x 63.5 um),
+switch network with CF (163.1 x 58.4 um) and trim array (95.6 x 43.1 um). The top cell that places
+them, its pins and its LEF are not drawn in this release.
 
 ## Open items
 
@@ -295,8 +295,8 @@ stretch row. These items are open or limited:
 - Noise is an estimate from .noise in each phase, because ngspice has no periodic noise analysis.
 - VR2 applied before VDD back-feeds VDD (2.4 to 3.5 mA in simulation) and is forbidden by the
   power-up rule.
-- The trim array and the comparator are simulated from their schematics with estimated wiring. The
-  drawn core is simulated from its layout with capacitance only.
+- Every block is simulated from its layout with capacitance only. The wires between the blocks are
+  estimates until the top cell is drawn.
 - The trim logic's timing uses the kit's fast Liberty at 1.95 V, 30 mV below the top of the supply
   range, and one set of extraction rules for both corners.
 - The model's settling misses the project's 0.5% row 30 ns after CLK falling at ss_cold, and the model
