@@ -178,7 +178,7 @@ Kickback of the drawn comparator into VOUT
    holds at every corner. 100 fF a side left 0.52 mV at the deciding step
    and 200 fF 1.09 mV. The preamplifier's time constant grows to about
    25 ns, and OA and OB are back within 1 mV long before the next decision.
-   The Magic excess of this 9.8 um unit has not been measured with make mim.
+   Its Magic excess is 0.18 fF a unit (make mim, table under Layout).
 
 Comparator layout
    The input pair is one row of eight finger pairs in the order ABBABAAB
@@ -403,10 +403,12 @@ MIM excess that is not built
    delay xcd2, xcd3  6 x 6         75.94     76.12         0.177 (0.23)
    CR unit           2.3 x 2.3     12.08     12.23         0.150 (1.24)
    CR half unit      1.58 x 1.58   6.02      6.15          0.131 (2.18)
+   kick xc1, xc2     9.8 x 9.8     198.53    198.71        0.183 (0.09)
    ================  ============  ========  ============  ============
 
    The first five lines are the output of make mim on commit 2653d97, the
-   two CR lines of make mim on commit a1e0db1. The kit's width bias matters here: a 7.25 um unit is 109.9 fF at
+   two CR lines of make mim on commit a1e0db1, and the last line of make mim
+   on commit MIMCOMMIT, which repeats the lines above it. The kit's width bias matters here: a 7.25 um unit is 109.9 fF at
    tt, not 110.6 fF. CF is now sized from the model plus the wiring outside
    the devices. Ten 7.45 um units and about 12 fF of SNS bus over the CFR
    plate make 1171 fF. The extracted core reads 1.8 fF more between CF's

@@ -158,6 +158,7 @@ def extract(gds, workdir):
 def unit_sizes():
     """Each MIM unit type of the drawn blocks, with its size from the block's script."""
     sys.path.insert(0, str(ROOT / "layout"))
+    import ridcav_comparator
     import ridcav_opamp
     import ridcav_switches
     import ridcav_trim_array
@@ -167,7 +168,8 @@ def unit_sizes():
     for name, size in ridcav_switches.DELAY_CAPS.items():
         units.append((f"delay {name}", size, size))
     units += [("CR unit", ridcav_trim_array.UNIT, ridcav_trim_array.UNIT),
-              ("half unit", ridcav_trim_array.HALF, ridcav_trim_array.HALF)]
+              ("half unit", ridcav_trim_array.HALF, ridcav_trim_array.HALF),
+              ("kick xc1, xc2", ridcav_comparator.KICK_CAP, ridcav_comparator.KICK_CAP)]
     return units
 
 
