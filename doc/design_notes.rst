@@ -408,7 +408,7 @@ MIM excess that is not built
 
    The first five lines are the output of make mim on commit 2653d97, the
    two CR lines of make mim on commit a1e0db1, and the last line of make mim
-   on commit MIMCOMMIT, which repeats the lines above it. The kit's width bias matters here: a 7.25 um unit is 109.9 fF at
+   on commit 4526fc3, which repeats the lines above it. The kit's width bias matters here: a 7.25 um unit is 109.9 fF at
    tt, not 110.6 fF. CF is now sized from the model plus the wiring outside
    the devices. Ten 7.45 um units and about 12 fF of SNS bus over the CFR
    plate make 1171 fF. The extracted core reads 1.8 fF more between CF's
