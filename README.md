@@ -32,56 +32,54 @@ that places them is not drawn yet. The trim logic is RTL, synthesised and routed
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 8580477 on 2026-12-23,
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 84ad828 on 2026-12-24,
 with ../shared beside it and an empty HOME. It runs `make test`: the unit tests, then `signoff run` on
-signoff/ridcav_core.toml and on signoff/ridcav.toml. ridcav_core ended in SIGNOFF PASS and ridcav in
-SIGNOFF OPEN, whose one failing item, the project's row model_settling, stands in signoff/pending.
-All four planted faults were caught, and the run took 34 min 15 s on 8 cores. The drawn core is
-simulated from its extracted netlists (capacitance only) in every row. View "extracted" means that every
-block of the bench is drawn; "mixed" means that the bench also holds the trim array or the comparator,
-which are simulated from their schematics with junction areas, as are the estimated wires between
-blocks. The model rows compare the real-number model with the mixed view; the logic rows run the RTL and
-its synthesised gates in Icarus, and the flow rows read the routed block. Each corner column holds the
-worst value of the row at that corner over its conditions and, where the row has them, its 16
-fixed-seed mismatch samples. The tables were written by `make results` (scripts/results_table.py) from
-that run's values.
+signoff/ridcav_core.toml and on signoff/ridcav.toml side by side. ridcav_core ended in SIGNOFF PASS and
+ridcav in SIGNOFF OPEN, whose one failing item, the project's row model_settling, stands in
+signoff/pending. All four planted faults were caught, and the run took 52 min 9 s on 8 cores. Every
+analog block is simulated from its extracted netlist (capacitance only) in every row, with the estimated
+wires between the blocks, so view "extracted" holds for every bench of the converter. The model rows
+compare the real-number model with that view; the logic rows run the RTL and its synthesised gates in
+Icarus, and the flow rows read the routed block. Each corner column holds the worst value of the row at
+that corner over its conditions and, where the row has them, its 16 fixed-seed mismatch samples. The
+tables were written by `make results` (scripts/results_table.py) from that run's values.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Worst at | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| settling_error | settle.error_pct_fs | <= 0.1 % FS | 0.0002505 | 0.001 | 0.002288 | ff_hot rate=2meg rest=100f | mixed | met |
+| settling_error | settle.error_pct_fs | <= 0.1 % FS | 0.0006261 | 0.0004715 | 0.002387 | ff_hot rate=2meg rest=600f | extracted | met |
 | opamp_dc_gain | opamp.gain_db | >= 60 dB | 68.96 | 70.12 | 65.32 | ff_hot | extracted | met |
-| phase_margin | loop.pm_deg | >= 55 deg | 70.83 | 76.83 | 64.02 | ff_hot code=0 cx=1640f phase=1 | mixed | met |
-| baseline_error | trim.baseline_error_ff | <= 20 fF | 3.191 | 8.812 | 7.091 | ss_cold rest=315f sample 9 | mixed | met |
-| nonlinearity | transfer.inl_pct_fs | <= 0.5 % FS | 0.007513 | 0.005079 | 0.01033 | ff_hot rest=100f | mixed | met |
-| startup_time | startup.settle_us | <= 2 us | 0 | 0 | 0 | tt | mixed | met |
-| supply_power | power.supply_mw | <= 1.1 mW | 0.7866 |  |  | tt | mixed | met |
-| model_error | model.error_pct_fs | <= 0.25 % FS | 0.0203 |  |  | tt | model against mixed | met |
-| span_typical | transfer.span_v | >= 0.792 and <= 0.808 V | 0.7985 |  |  | tt rest=600f | mixed | met |
-| span | transfer.span_v | >= 0.66 and <= 0.94 V | 0.7985 | 0.6999 | 0.9177 | ff_hot rest=100f | mixed | met |
+| phase_margin | loop.pm_deg | >= 55 deg | 70.68 | 76.71 | 63.85 | ff_hot code=0 cx=1640f phase=1 | extracted | met |
+| baseline_error | trim.baseline_error_ff | <= 20 fF | 7.262 | 9.857 | 2.24 | ss_cold rest=100f sample 11 | extracted | met |
+| nonlinearity | transfer.inl_pct_fs | <= 0.5 % FS | 0.00725 | 0.004993 | 0.01019 | ff_hot rest=100f | extracted | met |
+| startup_time | startup.settle_us | <= 2 us | 0 | 0 | 0 | tt | extracted | met |
+| supply_power | power.supply_mw | <= 1.1 mW | 0.7875 |  |  | tt | extracted | met |
+| model_error | model.error_pct_fs | <= 0.25 % FS | 0.02155 |  |  | tt | model against extracted | met |
+| span_typical | transfer.span_v | >= 0.792 and <= 0.808 V | 0.7985 |  |  | tt rest=600f | extracted | met |
+| span | transfer.span_v | >= 0.66 and <= 0.94 V | 0.7985 | 0.6999 | 0.9177 | ff_hot rest=100f | extracted | met |
 | trim_logic_bench | logic.failures | <= 0 | 0 |  |  | tt | RTL and gates | met |
 | trim_logic_reset | logic.unknown_outputs | <= 0 | 0 |  |  | tt | RTL and gates | met |
 | trim_flow_violations | flow.violations | <= 0 | 0 |  |  | tt | routed gates | met |
 | trim_flow_setup_slack | flow.setup_slack_ns | >= 0 ns | 1.916 |  |  | tt | routed gates | met |
 | trim_flow_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.2589 |  |  | tt | routed gates | met |
-| input_noise | noise.input_ff_rms | <= 0.25 fF rms | 0.8223 | 0.7831 | 0.909 | ff_hot | mixed | missed (stretch) |
-| settling_error_4msps | settle.error_pct_fs | <= 0.1 % FS | 0.003507 | 0.01014 | 0.001416 | ss_cold rate=4meg rest=600f | mixed | met (stretch) |
+| input_noise | noise.input_ff_rms | <= 0.25 fF rms | 0.8202 | 0.7813 | 0.907 | ff_hot | extracted | missed (stretch) |
+| settling_error_4msps | settle.error_pct_fs | <= 0.1 % FS | 0.003757 | 0.009716 | 0.001962 | ss_cold rate=4meg rest=600f | extracted | met (stretch) |
 | cf_switch_ron | cfswitch.ron_max_ohm | <= 2000 ohm | 196.2 | 535.9 | 128.1 | ss_cold | extracted | met |
-| supply_power_corners | power.supply_mw | <= 1.1 mW | 0.7866 | 0.608 | 1.002 | ff_hot | mixed | met |
-| startup_injector | startup.injector_pct | <= 1 % | 3.134e-05 | 3.116e-05 | 0.003929 | ff_hot | mixed | met |
-| trim_rounding | trim.code_error | <= 0 | 0 | 0 | 0 | tt rest_lsb=31.9 | mixed | met |
-| model_settling | model.settling_error_pct_fs | <= 0.5 % FS | 0.3147 | 0.7638 | 0.2358 | ss_cold | model against mixed | missed |
-| stored_code | trim.residue_lsb | <= 0.65 LSB | 0.1071 | 0.1295 | 0.1302 | ff_hot stored_rest=600f | mixed | met |
-| vout_hold | hold.hold_ns | >= 2 ns | 5.785 | 8.728 | 4.417 | ff_hot | mixed | met |
-| vout_hold_extremes | hold.hold_ns | >= 2 ns | 5.58 | 6.923 | 4.417 | ff_hot temp=85 vdd=1.98 | mixed | met |
-| phase_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.434 | 5.946 | 4.039 | ff_hot sample 2 | mixed | met |
-| phase_nonoverlap_extremes | phases.nonoverlap_ns | >= 1.5 ns | 3.986 | 4.879 | 3.223 | ff_hot temp=-20 vdd=1.98 | mixed | met |
-| reset_lead | phases.lead_ns | >= 0.5 ns | 1.699 | 2.364 | 1.369 | ff_hot sample 5 | mixed | met |
-| reset_lead_extremes | phases.lead_ns | >= 0.5 ns | 1.516 | 1.872 | 1.201 | ff_hot temp=-20 vdd=1.98 | mixed | met |
-| phase2_delay | phases.phase2_delay_ns | >= 8 ns | 11.83 | 16.18 | 9.909 | ff_hot sample 6 | mixed | met |
-| phase2_delay_extremes | phases.phase2_delay_ns | >= 8 ns | 10.75 | 13.23 | 8.589 | ff_hot temp=-20 vdd=1.98 | mixed | met |
+| supply_power_corners | power.supply_mw | <= 1.1 mW | 0.7875 | 0.6086 | 1.003 | ff_hot | extracted | met |
+| startup_injector | startup.injector_pct | <= 1 % | 3.201e-05 | 2.836e-05 | 0.003932 | ff_hot | extracted | met |
+| trim_rounding | trim.code_error | <= 0 | 0 | 0 | 0 | tt rest_lsb=31.9 | extracted | met |
+| model_settling | model.settling_error_pct_fs | <= 0.5 % FS | 0.2775 | 0.9025 | 0.2199 | ss_cold | model against extracted | missed |
+| stored_code | trim.residue_lsb | <= 0.65 LSB | 0.4824 | 0.1802 | 0.09961 | tt stored_rest=600f | extracted | met |
+| vout_hold | hold.hold_ns | >= 2 ns | 5.791 | 8.73 | 4.423 | ff_hot | extracted | met |
+| vout_hold_extremes | hold.hold_ns | >= 2 ns | 5.585 | 6.93 | 4.423 | ff_hot temp=85 vdd=1.98 | extracted | met |
+| phase_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.455 | 5.976 | 4.058 | ff_hot sample 2 | extracted | met |
+| phase_nonoverlap_extremes | phases.nonoverlap_ns | >= 1.5 ns | 4.005 | 4.901 | 3.24 | ff_hot temp=-20 vdd=1.98 | extracted | met |
+| reset_lead | phases.lead_ns | >= 0.5 ns | 1.715 | 2.387 | 1.383 | ff_hot sample 5 | extracted | met |
+| reset_lead_extremes | phases.lead_ns | >= 0.5 ns | 1.529 | 1.888 | 1.213 | ff_hot temp=-20 vdd=1.98 | extracted | met |
+| phase2_delay | phases.phase2_delay_ns | >= 8 ns | 11.85 | 16.21 | 9.928 | ff_hot sample 6 | extracted | met |
+| phase2_delay_extremes | phases.phase2_delay_ns | >= 8 ns | 10.77 | 13.25 | 8.607 | ff_hot temp=-20 vdd=1.98 | extracted | met |
 | trim_code_phase2_slack | flow.phase2_slack_ns | >= 0 ns | 1.916 |  |  | tt | routed gates | met |
-| comparator_offset | comparator.offset_mv | <= 6 mV | 2.253 | 2.249 | 4.258 | ff_hot sample 8 | mixed | met |
-| comparator_decision | comparator.decision_ns | <= 50 ns | 0.871 | 1.31 | 0.667 | ss_cold sample 10 | mixed | met |
+| comparator_offset | comparator.offset_mv | <= 6 mV | 2.247 | 2.249 | 2.757 | ff_hot sample 13 | extracted | met |
+| comparator_decision | comparator.decision_ns | <= 50 ns | 1.25 | 2.016 | 0.963 | ss_cold sample 13 | extracted | met |
 | bias_startup | bias_startup.settle_us | <= 2 us | 0 | 0 | 0 | tt sample 1 | extracted | met |
 
 Rows from cf_switch_ron down are the project's own. Two rows are missed. The stretch row input_noise
@@ -89,7 +87,7 @@ gates nothing and stands in signoff/pending as out of reach for this scheme. The
 model_settling holds the real-number model to 0.5% of full scale of the transistors partway into phase 2;
 it misses at ss_cold, 30 ns after CLK falling, where VOUT turns from slewing to linear settling, and
 stands in signoff/pending after three recorded attempts (design notes). From 60 ns on the model is within
-0.24% at every corner. Noise is an estimate from .noise in each phase, because ngspice has no periodic
+0.22% at every corner. Noise is an estimate from .noise in each phase, because ngspice has no periodic
 noise analysis. The records too long for CI (linearity in 1 fF steps and a trim at every rest from 100
 to 600 fF, at each corner's parameters) run on the model with the parameters of this run's model bench
 and are kept in the Model records, written by `make records-from-signoff`. All of them are met.
@@ -98,15 +96,18 @@ The span expected in silicon is 0.7997 to 0.7999 V at tt (0.7985 to 0.7986 V ext
 0.701 V at ss_cold (0.6999 V) and 0.919 V at ff_hot (0.9177 V). It is the extracted span corrected
 for the 1.8 fF of MIM excess that Magic counts in CF and silicon does not build (see Drawn blocks).
 
-The drawn core has its own configuration, signoff/ridcav_core.toml, with one row on each block alone.
-The same run gave DRC with no error (KLayout's deck and Magic's rules), an LVS match for all three cells
-and these rows:
+The drawn blocks have their own configuration, signoff/ridcav_core.toml, with short rows on each block
+alone. The same run gave DRC with no error (KLayout's deck and Magic's rules), an LVS match for all five
+cells and these rows:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Worst at | View | Status |
 |---|---|---|---|---|---|---|---|---|
 | core_opamp_gain | opamp.gain_db | >= 60 dB | 68.96 | 70.12 | 65.32 | ff_hot | extracted | met |
 | core_bias_startup | bias_startup.settle_us | <= 2 us | 0 | 0 | 0 | tt | extracted | met |
-| core_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.509 | 6.097 | 4.073 | ff_hot | extracted | met |
+| core_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.53 | 6.129 | 4.09 | ff_hot | extracted | met |
+| core_trim_msb | trim_array.msb_error_lsb | <= 0.15 LSB | 0.0007291 | 0.0006102 | 0.0008729 | ff_hot | extracted | met |
+| core_comparator_offset | comparator.offset_mv | <= 6 mV | 0.247 | 0.2489 | 0.2428 | ss_cold | extracted | met |
+| core_comparator_decision | comparator.decision_ns | <= 50 ns | 1.18 | 1.74 | 0.95 | ss_cold | extracted | met |
 
 ## Drawn blocks
 
@@ -125,7 +126,10 @@ script in layout/, which places the kit's Magic device generators' output and dr
 shared module for layers, rings, terminals and MIM units. On SNS the extraction adds 6.3 fF to VSS,
 1.9 fF to VOUT and 0.4 fF to PH1E in the switch block, and 44 fF in the op-amp (mostly the input pair's
 own gate-to-source and drain overlap). Another 13.8 fF lies between SNS and CF's other plate, from the
-SNS bus over the CFR plate, and adds to CF itself.
+SNS bus over the CFR plate, and adds to CF itself. In the trim array the extraction puts 21.1 fF between
+SNS and the bottom plates (0.331 fF a unit for every bit, which scales the bits alike), 4.1 fF to VR1 and
+5.9 fF to VSS, and nothing to the phases or the gates. The comparator's node pairs (XA and XB, PA and PB,
+OA and OB) are equal within 0.007 fF in its extracted netlist (design notes).
 
 Every MIM capacitor is drawn with metal4 only over a row of two via3 cuts at one edge of its top plate.
 Magic's extraction for the kit counts metal4 over a top plate as capacitance to the bottom plate, which
@@ -140,31 +144,43 @@ margin, and the bias's lower current at ff_hot about 3.7 deg more.
 
 ## CI time
 
-The run took 34 min 15 s on 8 cores. The rows of signoff/ridcav.toml took 219 CPU minutes, and the
-planted faults and the core's configuration come on top. By bench (`make results`,
-scripts/cpu_time.py), a command bench gives the CPU time of its simulations or tools
-and a deck gives the span from its deck file to the end of its log, which is close to CPU time because
-every ngspice run has one thread and no more runs than cores were started:
+The run took 52 min 9 s on 8 cores, over the specification's aim of 30 minutes. The two configurations
+run side by side (scripts/signoff_all.sh): ridcav_core on two cores, and ridcav on eight, which sets the
+time. Wall time is the configuration's whole `signoff run`, its faults included; row time is the CPU
+time of its rows' simulations alone (`make results`, scripts/cpu_time.py):
+
+| Configuration | Wall time (min) | Row time (CPU min) |
+|---|---|---|
+| ridcav_core | 1.7 | 3 |
+| ridcav | 51.8 | 355 |
+
+By bench, a command bench gives the CPU time of its simulations or tools and a deck gives the span from
+its deck file to the end of its log, which is close to CPU time because every ngspice run has one thread
+and no more runs than cores were started:
 
 | Bench | Rows | Runs | Time (s) |
 |---|---|---|---|
-| bias_startup | bias_startup | 48 | 25 |
-| cfswitch | cf_switch_ron | 3 | 13 |
-| comparator | comparator_offset, comparator_decision | 48 | 337 |
-| flow | trim_flow_violations, trim_flow_setup_slack, trim_flow_hold_slack, trim_code_phase2_slack | 1 | 100 |
-| hold | vout_hold, vout_hold_extremes | 15 | 673 |
-| logic | trim_logic_bench, trim_logic_reset | 1 | 56 |
-| loop | phase_margin | 24 | 361 |
-| model | model_error, model_settling | 3 | 1168 |
-| noise | input_noise | 3 | 195 |
-| opamp | opamp_dc_gain | 3 | 4 |
-| phases | phase_nonoverlap, phase_nonoverlap_extremes, reset_lead, reset_lead_extremes, phase2_delay, phase2_delay_extremes | 60 | 336 |
-| power | supply_power, supply_power_corners | 3 | 153 |
-| settle | settling_error, settling_error_4msps | 12 | 859 |
-| startup | startup_time, startup_injector | 3 | 299 |
-| transfer | nonlinearity, span_typical, span | 6 | 860 |
-| trim | baseline_error, trim_rounding, stored_code | 156 | 7704 |
-| all | | 389 | 13143 |
+| bias_startup | bias_startup | 48 | 24 |
+| cfswitch | cf_switch_ron | 3 | 15 |
+| comparator | comparator_offset, comparator_decision | 48 | 571 |
+| flow | trim_flow_violations, trim_flow_setup_slack, trim_flow_hold_slack, trim_code_phase2_slack | 1 | 86 |
+| hold | vout_hold, vout_hold_extremes | 15 | 737 |
+| logic | trim_logic_bench, trim_logic_reset | 1 | 59 |
+| loop | phase_margin | 24 | 716 |
+| model | model_error, model_settling | 3 | 1383 |
+| noise | input_noise | 3 | 207 |
+| opamp | opamp_dc_gain | 3 | 6 |
+| phases | phase_nonoverlap, phase_nonoverlap_extremes, reset_lead, reset_lead_extremes, phase2_delay, phase2_delay_extremes | 60 | 453 |
+| power | supply_power, supply_power_corners | 3 | 213 |
+| settle | settling_error, settling_error_4msps | 12 | 1613 |
+| startup | startup_time, startup_injector | 3 | 423 |
+| transfer | nonlinearity, span_typical, span | 6 | 1109 |
+| trim | baseline_error, trim_rounding, stored_code | 156 | 13688 |
+| all | | 389 | 21305 |
+
+The trim bench is 64% of the row time. With the trim array and the comparator extracted its runs take
+88 s of CPU on average against 49 s on their schematics (run on commit 8580477, 7704 s in all), which
+moved the whole run from 34 to 52 minutes.
 
 ## Ports
 
