@@ -565,6 +565,10 @@ Model settling missed 30 ns after CLK falling
    the row stays open. A carry of the corner time constant linearly down to
    Cx 100 fF first turned it negative and the model read 118.6% at ff_hot.
    The terms are now held beyond the two calibration steps.
+   With the trim array and the comparator extracted (signoff run on
+   84ad828) the third model reads 0.278, 0.903 and 0.220% at tt, ss_cold
+   and ff_hot, and from 60 ns on within 0.22%. The 30 ns figure at ss_cold
+   falls in the same turn, at rest 600 fF.
 
 Hold not measurable on the sweep
    The sweep's runs end 5 ns after CLK rising, but VOUT holds for 6 ns at tt

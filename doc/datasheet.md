@@ -115,7 +115,7 @@ One conversion, as the ADC sees it:
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, `bash .ci/run` in a fresh clone of commit 8580477 on 2026-12-23, with ../shared beside it and an empty HOME. signoff/ridcav_core.toml ended in SIGNOFF PASS, and signoff/ridcav.toml in SIGNOFF OPEN with one open item, the model's settling row (open items below). The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
+Every figure below comes from one sign-off run, `bash .ci/run` in a fresh clone of commit 84ad828 on 2026-12-24, with ../shared beside it and an empty HOME. signoff/ridcav_core.toml ended in SIGNOFF PASS, and signoff/ridcav.toml in SIGNOFF OPEN with one open item, the model's settling row (open items below). The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Min and max cover the three
 corners, the row's conditions and, where marked, 16 fixed-seed mismatch samples at each corner. Typ is
 the worst value at tt. The view says what was simulated: "extracted" is the five drawn blocks from their
@@ -123,28 +123,28 @@ layouts (capacitance only), with the estimated wires between them.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
 |---|---|---|---|---|---|---|---|
-| Output span for 1040 fF | rests 100 and 600 fF | 0.6999 | 0.7985 | 0.9177 | V | >= 0.66 and <= 0.94 | mixed |
-| Nonlinearity, end-point line | 11 points over the full change | 0.005064 | 0.007513 | 0.01033 | % FS | <= 0.5 | mixed |
-| Settling error, full-scale step, 2 MS/s | rests 100 and 600 fF | 0.0002504 | 0.0002505 | 0.002288 | % FS | <= 0.1 | mixed |
-| Settling error, full-scale step, 4 MS/s | rests 100 and 600 fF | 0.0007628 | 0.003507 | 0.01014 | % FS | <= 0.1 (stretch) | mixed |
-| Baseline error after trim, referred to Cx | rests 100, 315 and 600 fF, 16 samples | 0.8005 | 3.191 | 8.812 | fF | <= 20 | mixed |
-| Input-referred noise, estimate from .noise | Cx 100 and 1640 fF | 0.6184 | 0.8223 | 0.909 | fF rms | <= 0.25 (stretch) | mixed |
-| Supply power | 2 MS/s, mid-scale Cx | 0.608 | 0.7866 | 1.002 | mW | <= 1.1 | mixed |
-| Bias start-up after a 10 us supply ramp |  | 0 | 0 | 0 | us | <= 2 | mixed |
+| Output span for 1040 fF | rests 100 and 600 fF | 0.6999 | 0.7985 | 0.9177 | V | >= 0.66 and <= 0.94 | extracted |
+| Nonlinearity, end-point line | 11 points over the full change | 0.004858 | 0.00725 | 0.01019 | % FS | <= 0.5 | extracted |
+| Settling error, full-scale step, 2 MS/s | rests 100 and 600 fF | 0.0002858 | 0.0006261 | 0.002387 | % FS | <= 0.1 | extracted |
+| Settling error, full-scale step, 4 MS/s | rests 100 and 600 fF | 0.0009261 | 0.003757 | 0.009716 | % FS | <= 0.1 (stretch) | extracted |
+| Baseline error after trim, referred to Cx | rests 100, 315 and 600 fF, 16 samples | 0.06355 | 7.262 | 9.857 | fF | <= 20 | extracted |
+| Input-referred noise, estimate from .noise | Cx 100 and 1640 fF | 0.6167 | 0.8202 | 0.907 | fF rms | <= 0.25 (stretch) | extracted |
+| Supply power | 2 MS/s, mid-scale Cx | 0.6086 | 0.7875 | 1.003 | mW | <= 1.1 | extracted |
+| Bias start-up after a 10 us supply ramp |  | 0 | 0 | 0 | us | <= 2 | extracted |
 | Op-amp DC gain | VOUT 0.35 and 1.29 V | 65.32 | 68.96 | 70.5 | dB | >= 60 | extracted |
-| Loop-gain phase margin in the converter | each phase, Cx 100 and 1640 fF, code 0 and 63 | 64.02 | 70.83 | 101.7 | deg | >= 55 | mixed |
-| VOUT hold after CLK rising | both ends of the output range, supply and temperature ends | 4.417 | 5.58 | 8.728 | ns | >= 2 | mixed |
-| Phase non-overlap | 16 samples, supply and temperature ends | 3.223 | 3.986 | 6.415 | ns | >= 1.5 | mixed |
-| Comparator offset | 16 samples | 0.2416 | 2.253 | 4.258 | mV | <= 6 | mixed |
-| Comparator decision after CLK rising | overdrive below 0.5 mV, 16 samples | 0.6 | 0.871 | 1.31 | ns | <= 50 | mixed |
+| Loop-gain phase margin in the converter | each phase, Cx 100 and 1640 fF, code 0 and 63 | 63.85 | 70.68 | 101.7 | deg | >= 55 | extracted |
+| VOUT hold after CLK rising | both ends of the output range, supply and temperature ends | 4.423 | 5.585 | 8.73 | ns | >= 2 | extracted |
+| Phase non-overlap | 16 samples, supply and temperature ends | 3.24 | 4.005 | 6.444 | ns | >= 1.5 | extracted |
+| Comparator offset | 16 samples | 0.243 | 2.247 | 2.757 | mV | <= 6 | extracted |
+| Comparator decision after CLK rising | overdrive below 0.5 mV, 16 samples | 0.88 | 1.25 | 2.016 | ns | <= 50 | extracted |
 | CF switch on-resistance | worst over VOUT 0.34 to 1.29 V | 128.1 | 196.2 | 535.9 | ohm | <= 2000 | extracted |
-| Stored code residue | 600 fF rest, code on code_static after reset | 0.1071 | 0.1071 | 0.1302 | LSB | <= 0.65 | mixed |
-| Model against transistors | Cx sweep at rests 100 and 600 fF, tt only | 0.0203 | 0.0203 | 0.0203 | % FS | <= 0.25 | model against mixed |
-| Model against transistors in phase 2 | full-scale step, 30 to 125.5 ns after CLK falling | 0.2358 | 0.3147 | 0.7638 | % FS | <= 0.5 | model against mixed |
+| Stored code residue | 600 fF rest, code on code_static after reset | 0.09961 | 0.4824 | 0.4824 | LSB | <= 0.65 | extracted |
+| Model against transistors | Cx sweep at rests 100 and 600 fF, tt only | 0.02155 | 0.02155 | 0.02155 | % FS | <= 0.25 | model against extracted |
+| Model against transistors in phase 2 | full-scale step, 30 to 125.5 ns after CLK falling | 0.2199 | 0.2775 | 0.9025 | % FS | <= 0.5 | model against extracted |
 
-The span follows CF's absolute value. At tt it is 0.7985 V on the extracted core and 0.7997 V expected
-in silicon, because Magic's extraction counts 1.8 fF between CF's plates that the MIM units do not build
-(the design notes' MIM table). Supply power is 1.002 mW at most, at ff_hot, and 0.608 mW at least, at
+The span follows CF's absolute value. At tt it is 0.7985 V extracted and 0.7997 V expected in silicon,
+because Magic's extraction counts 1.8 fF between CF's plates that the MIM units do not build (the
+design notes' MIM table). Supply power is 1.003 mW at most, at ff_hot, and 0.609 mW at least, at
 ss_cold.
 
 The trim logic, in the same run: its self-checking testbench around the model found no failure in 200
@@ -220,31 +220,31 @@ slewing, the scale of tau and the turn's time constant. The model takes each of 
 two steps. None of the waveforms that the rows compare against is fitted.
 
 The model bench's parameters at the three corners, from that run's model bench (signoff run on commit
-8580477, core extracted), and the model against the transistors:
+84ad828, five blocks extracted), and the model against the transistors:
 
 | Parameter | ss_cold | tt | ff_hot | Unit |
 |---|---|---|---|---|
-| CF | 1335.9 | 1170.6 | 1017.9 | fF |
-| CR unit | 14.445 | 12.007 | 9.871 | fF |
-| Half unit | 7.916 | 5.974 | 4.761 | fF |
-| Offset referred to Cx | 8.49 | 11.03 | 13.29 | fF |
+| CF | 1335.9 | 1170.5 | 1018.0 | fF |
+| CR unit | 14.777 | 12.340 | 10.202 | fF |
+| Half unit | 8.323 | 6.676 | 5.528 | fF |
+| Offset referred to Cx | 8.44 | 10.91 | 13.19 | fF |
 | Op-amp DC gain, VOUT 0.35 V / 1.29 V | 70.5 / 70.1 | 69.0 / 70.0 | 65.3 / 67.4 | dB |
-| Phase 2 loop crossover, Cx 100 / 1640 fF | 22.4 / 14.9 | 23.2 / 15.3 | 22.5 / 14.6 | MHz |
+| Phase 2 loop crossover, Cx 100 / 1640 fF | 22.2 / 14.9 | 23.1 / 15.2 | 22.3 / 14.5 | MHz |
 | CLK falling to the phase 2 switches | 16.6 | 12.0 | 10.0 | ns |
-| Slew rate, code 0 / code 63 step | 52.0 / 55.6 | 66.3 / 66.2 | 79.1 / 72.2 | V/us |
-| VOUT hold after CLK rising | 8.77 | 5.80 | 4.46 | ns |
+| Slew rate, code 0 / code 63 step | 51.6 / 55.4 | 66.0 / 65.2 | 78.5 / 70.1 | V/us |
+| VOUT hold after CLK rising | 8.73 | 5.84 | 4.45 | ns |
 | Comparator offset, no mismatch | 0.25 | 0.25 | 0.24 | mV |
-| Comparator decision after CLK rising | 1.19 | 0.80 | 0.63 | ns |
-| Model against transistors, Cx sweep | 0.0052 | 0.0203 | 0.0471 | % FS |
-| Model against transistors, 30 ns after CLK falling | 0.764 | 0.315 | 0.131 | % FS |
-| Model against transistors, 60 to 125.5 ns after CLK falling | 0.087 | 0.072 | 0.236 | % FS |
+| Comparator decision after CLK rising | 1.74 | 1.18 | 0.95 | ns |
+| Model against transistors, Cx sweep | 0.0049 | 0.0216 | 0.0489 | % FS |
+| Model against transistors, 30 ns after CLK falling | 0.903 | 0.278 | 0.220 | % FS |
+| Model against transistors, 60 to 125.5 ns after CLK falling | 0.100 | 0.085 | 0.219 | % FS |
 
 The fitted lag, end of slewing, scale of tau and turn time constant are in the model records.
 
 The specification's row holds the model within 0.25% of full scale of the transistors over the Cx sweep
-at tt. Through phase 2 the model is within 0.24% of full scale of the transistors from 60 ns after CLK falling at
+at tt. Through phase 2 the model is within 0.22% of full scale of the transistors from 60 ns after CLK falling at
 every corner, the 4 MS/s sample included. At 30 ns, while VOUT is still turning from slewing to linear
-settling, it is off by up to 0.76%, which misses the project's 0.5% row at ss_cold (open item
+settling, it is off by up to 0.90%, which misses the project's 0.5% row at ss_cold (open item
 below). The other SNS capacitance (600 fF, mostly the sensor lead) is a fixed estimate, because it only
 enters the loop-gain and settling terms. The model records, written by `make records`, hold
 nonlinearity in 1 fF steps, a trim at every rest from 100 to 600 fF and the settling terms at each
