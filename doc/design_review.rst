@@ -344,7 +344,10 @@ stopped at five faults. Nothing of the plan had been built.
      - high
      - The patch also draws the missing unit as a dummy tied to VR1 in the
        array's layout script, and the fault rebuilds the layout.
-     - The faults item of signoff/ridcav.toml. FILLED_M2
+     - The faults item of signoff/ridcav.toml, caught in the clean-clone
+       run on 84ad828. On a patched copy the array's extraction matched,
+       with 31 units on bit 5, and model_error read 0.71% at the 600 fF
+       rest.
    * - M3
      - A VSS strap left out between blocks is invisible to LVS, because
        every block taps the substrate and Magic joins those nets.
@@ -359,7 +362,10 @@ stopped at five faults. Nothing of the plan had been built.
      - medium
      - The configurations run side by side (scripts/signoff_all.sh), and
        the CI time is recorded by bench and by configuration.
-     - The README's CI time section. FILLED_M4
+     - The README's CI time section, from the clean-clone run on 84ad828:
+       52 minutes, over the 30-minute aim, because the trim bench's runs
+       take 88 s of CPU with both blocks extracted against 49 s before.
+       The trim bench is still to be made cheaper.
    * - M5
      - comparator_offset had 1.7 mV of room, and an interdigitated latch
        leaves its two cross-over wires on different layers, 0.7 to 1.3 fF
@@ -367,8 +373,9 @@ stopped at five faults. Nothing of the plan had been built.
      - medium
      - The latch is drawn mirror-symmetric about its axis, with a dummy
        crossing so that both cross-overs see the same layers.
-     - The node pairs in the design notes, and comparator_offset on the
-       extracted comparator. FILLED_M5
+     - The node pairs in the design notes (within 0.007 fF), and
+       comparator_offset on the extracted comparator, 2.76 mV worst at
+       ff_hot in the run on 84ad828.
    * - M6
      - Top wiring taken from a flat extraction counts the leaf wiring
        twice and turns coupling into SNS into capacitance to ground.
