@@ -470,6 +470,20 @@ Trim range on the drawn array
    VR1, which is that sample's comparator offset, and the trim ended at 59
    with 11.5 fF of baseline error, inside its row.
 
+Stored code residue at tt
+   With the array drawn, stored_code reads 0.48 LSB at tt against 0.11 LSB
+   before, still inside 0.65 LSB. Nothing got worse. The extracted unit is
+   12.34 fF, so the 600 fF rest and its 10.9 fF offset sit at 49.5 units,
+   right on a rounding boundary, where the stored code leaves half an LSB
+   by construction. With the schematic array's 12.01 fF unit the same rest
+   sat at 50.9 units.
+
+Trim bench slower on the drawn blocks
+   A trim run takes 88 s of CPU on average with the array and the
+   comparator extracted, against 49 s on their schematics, and the whole
+   CI went from 34 to 52 minutes (README, CI time). We have not yet split
+   the cost between the two blocks' parasitic capacitors.
+
 Planted faults on drawn blocks
    The start-up fault first changed only the bias schematic. Once the bias
    was simulated from its layout, the faulted copy no longer matched its
