@@ -252,13 +252,13 @@ corner's parameters.
 
 ![Model and transistors through phase 2](curve_model_settling.png)
 
-VOUT of the model and of the transistors (core extracted) through phase 2 of a full-scale step at tt,
+VOUT of the model and of the transistors (five blocks extracted) through phase 2 of a full-scale step at tt,
 from the model bench's own runs.
 
 ## Curves
 
 The curves are made by `make curves` (scripts/datasheet_curves.py) from simulations of the converter
-with the core extracted. Each picture names its run at the bottom.
+with the five blocks extracted. Each picture names its run at the bottom.
 
 ![VOUT against Cx at the trimmed code](curve_transfer.png)
 
