@@ -147,7 +147,7 @@ def settle_curve(parameters, folder, work, out, run_label):
     plt = pyplot()
     figure, (levels, errors) = plt.subplots(2, 1, figsize=(8, 5), sharex=True,
                                             gridspec_kw={"height_ratios": [3, 2]})
-    levels.plot(times, transistors, color="tab:blue", linewidth=1.2, label="transistors, core extracted")
+    levels.plot(times, transistors, color="tab:blue", linewidth=1.2, label="transistors, five blocks extracted")
     levels.plot(times, model, color="tab:orange", linewidth=1, linestyle="--", label="real-number model")
     levels.plot(bench.SETTLE_TIMES_NS, marks, "o", color="tab:blue", markersize=3,
                 label="instants of the model_settling row")
@@ -179,7 +179,7 @@ def write_rst(records, run_label, out, curve):
         "=============",
         "",
         f"Run: {run_label}. Each corner's parameters come from the model bench at that corner,",
-        "on the transistors with the core extracted. The linearity runs Cx over the full",
+        "on the transistors with the five blocks extracted. The linearity runs Cx over the full",
         f"1040 fF change in {STEP_1FF:g} fF steps at rests of 100 and 600 fF, with the code that a",
         f"trim gives there. The trims run the logic and the model at every rest from {REST_RANGE_FF[0]:g}",
         f"to {REST_RANGE_FF[1]:g} fF in {STEP_1FF:g} fF steps. The baseline is the residue of the conversion",
