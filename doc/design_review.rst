@@ -335,7 +335,8 @@ stopped at five faults. Nothing of the plan had been built.
        one for LVS with no C element. A drawn block's schematic loses its
        cw_ lines when its layout lands.
      - The trim array and the comparator lost their cw_ lines with their
-       layouts, and their lvs items pass in both configurations. The top's
+       layouts. Their lvs items pass in signoff/ridcav_core.toml, and
+       signoff/ridcav.toml simulates their extracted netlists. The top's
        two views come with the top cell, which is not drawn yet.
    * - M2
      - The fault cr_msb_unit_missing changed the schematic only, so with
