@@ -156,27 +156,28 @@ time of its rows' simulations alone (`make results`, scripts/cpu_time.py):
 
 By bench, a command bench gives the CPU time of its simulations or tools and a deck gives the span from
 its deck file to the end of its log, which is close to CPU time because every ngspice run has one thread
-and no more runs than cores were started:
+and no more runs than cores were started. The last column is the same table from the clean-clone run on
+8580477, before the trim array and the comparator were drawn:
 
-| Bench | Rows | Runs | Time (s) |
-|---|---|---|---|
-| bias_startup | bias_startup | 48 | 24 |
-| cfswitch | cf_switch_ron | 3 | 15 |
-| comparator | comparator_offset, comparator_decision | 48 | 571 |
-| flow | trim_flow_violations, trim_flow_setup_slack, trim_flow_hold_slack, trim_code_phase2_slack | 1 | 86 |
-| hold | vout_hold, vout_hold_extremes | 15 | 737 |
-| logic | trim_logic_bench, trim_logic_reset | 1 | 59 |
-| loop | phase_margin | 24 | 716 |
-| model | model_error, model_settling | 3 | 1383 |
-| noise | input_noise | 3 | 207 |
-| opamp | opamp_dc_gain | 3 | 6 |
-| phases | phase_nonoverlap, phase_nonoverlap_extremes, reset_lead, reset_lead_extremes, phase2_delay, phase2_delay_extremes | 60 | 453 |
-| power | supply_power, supply_power_corners | 3 | 213 |
-| settle | settling_error, settling_error_4msps | 12 | 1613 |
-| startup | startup_time, startup_injector | 3 | 423 |
-| transfer | nonlinearity, span_typical, span | 6 | 1109 |
-| trim | baseline_error, trim_rounding, stored_code | 156 | 13688 |
-| all | | 389 | 21305 |
+| Bench | Rows | Runs | Time (s) | Before (s), run on 8580477 |
+|---|---|---|---|---|
+| bias_startup | bias_startup | 48 | 24 | 25 |
+| cfswitch | cf_switch_ron | 3 | 15 | 13 |
+| comparator | comparator_offset, comparator_decision | 48 | 571 | 337 |
+| flow | trim_flow_violations, trim_flow_setup_slack, trim_flow_hold_slack, trim_code_phase2_slack | 1 | 86 | 100 |
+| hold | vout_hold, vout_hold_extremes | 15 | 737 | 673 |
+| logic | trim_logic_bench, trim_logic_reset | 1 | 59 | 56 |
+| loop | phase_margin | 24 | 716 | 361 |
+| model | model_error, model_settling | 3 | 1383 | 1168 |
+| noise | input_noise | 3 | 207 | 195 |
+| opamp | opamp_dc_gain | 3 | 6 | 4 |
+| phases | phase_nonoverlap, phase_nonoverlap_extremes, reset_lead, reset_lead_extremes, phase2_delay, phase2_delay_extremes | 60 | 453 | 336 |
+| power | supply_power, supply_power_corners | 3 | 213 | 153 |
+| settle | settling_error, settling_error_4msps | 12 | 1613 | 859 |
+| startup | startup_time, startup_injector | 3 | 423 | 299 |
+| transfer | nonlinearity, span_typical, span | 6 | 1109 | 860 |
+| trim | baseline_error, trim_rounding, stored_code | 156 | 13688 | 7704 |
+| all | | 389 | 21305 | 13143 |
 
 The trim bench is 64% of the row time. With the trim array and the comparator extracted its runs take
 88 s of CPU on average against 49 s on their schematics (run on commit 8580477, 7704 s in all), which
