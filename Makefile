@@ -3,9 +3,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl layout mim extract figures run test unit signoff results vr2-first crossings flow records records-from-signoff curves clean
+.PHONY: all rtl layout lef mim extract figures run test unit signoff results vr2-first crossings flow records records-from-signoff curves clean
 
-all: rtl layout
+all: rtl layout lef
 
 rtl: $(BUILD)/rtl/ridcav_trim.vvp $(BUILD)/rtl/ridcav_trim_synth.v $(BUILD)/rtl/model_tb.vvp
 
@@ -32,6 +32,23 @@ layout: $(LAYOUT)
 
 $(BUILD)/gds/%.gds: layout/%.py layout/ridcav_layout.py
 	$(PYTHON_KLAYOUT) $< --out $(BUILD)/gds
+
+# the top cell's abstract for the integrator, written by Magic from the GDS
+lef: $(BUILD)/lef/ridcav.lef
+
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# the GDS cell's box in um, the macro's size
+GDS_BOX = import sys, klayout.db as db; layout = db.Layout(); layout.read(sys.argv[1]); \
+	box = layout.cell(sys.argv[2]).dbbox(); print(*(round(edge, 4) for edge in (box.left, box.bottom, box.right, box.top)))
+
+# Magic goes on past a failed command and still exits 0, so we judge it by the file it leaves.
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds scripts/lef.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	box=$$($(PYTHON_KLAYOUT) -c "$(GDS_BOX)" $< $*) && \
+		CELL=$* GDS=$< LEF=$@ BBOX="$$box" magic -dnull -noconsole -rcfile $(MAGICRC) scripts/lef.tcl </dev/null
+	test -s $@
 
 # what Magic extracts between the plates of each MIM unit as the blocks draw it,
 # beside the kit's model value
