@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl layout lef mim extract figures run test unit signoff results vr2-first crossings flow records records-from-signoff curves clean
+.PHONY: all rtl layout lef vss wires mim extract figures run test unit signoff results vr2-first crossings flow records records-from-signoff curves clean
 
 all: rtl layout lef
 
@@ -24,14 +24,31 @@ $(BUILD)/rtl/ridcav_trim_synth.v: rtl/ridcav_trim.sv
 	yosys -q -p "read_slang $<; synth -top ridcav_trim; check -assert; write_verilog -noattr $@"
 
 # the drawn blocks, one script a block on the shared module
-LAYOUT := $(BUILD)/gds/ridcav_bias.gds $(BUILD)/gds/ridcav_opamp.gds $(BUILD)/gds/ridcav_switches.gds \
+BLOCKS := $(BUILD)/gds/ridcav_bias.gds $(BUILD)/gds/ridcav_opamp.gds $(BUILD)/gds/ridcav_switches.gds \
 	$(BUILD)/gds/ridcav_trim_array.gds $(BUILD)/gds/ridcav_comparator.gds
+LAYOUT := $(BLOCKS) $(BUILD)/gds/ridcav.gds $(BUILD)/lvs/ridcav.spice
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 layout: $(LAYOUT)
 
 $(BUILD)/gds/%.gds: layout/%.py layout/ridcav_layout.py
 	$(PYTHON_KLAYOUT) $< --out $(BUILD)/gds
+
+# the top cell places the blocks' GDS, and writes its own wiring apart as ridcav_wiring.gds
+$(BUILD)/gds/ridcav.gds: $(BLOCKS)
+
+# the top's LVS schematic: the leaf blocks wired as in ip/ridcav.spice, with no wire load
+$(BUILD)/lvs/ridcav.spice: scripts/lvs_netlist.py $(wildcard ip/*.spice)
+	$(PYTHON) scripts/lvs_netlist.py --out $@
+
+# the wiring between the blocks, extracted from the top cell's own shapes into
+# ip/ridcav_wires.spice, which is committed with the layout
+wires: $(BUILD)/gds/ridcav.gds
+	$(PYTHON) scripts/wire_loads.py --run "make wires on commit $$(git rev-parse --short HEAD) ($$(date -u +%Y-%m-%d))"
+
+# VSS as one net over metal and vias, which LVS cannot see through the substrate
+vss: $(BUILD)/gds/ridcav.gds
+	$(PYTHON_KLAYOUT) scripts/vss_continuity.py $< --cell ridcav
 
 # the top cell's abstract for the integrator, written by Magic from the GDS
 lef: $(BUILD)/lef/ridcav.lef

@@ -18,11 +18,11 @@ LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "lvtn": (125, 44),
 }
-LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 
 # cut size, lower and upper metal pads (square, um)
 CUT = {
@@ -30,9 +30,10 @@ CUT = {
     "via1": ("met1", "met2", 0.15, 0.32, 0.32),
     "via2": ("met2", "met3", 0.20, 0.37, 0.37),
     "via3": ("met3", "met4", 0.20, 0.38, 0.38),
+    "via4": ("met4", "met5", 0.80, 1.18, 1.60),
 }
-STACK = ["li", "met1", "met2", "met3", "met4"]
-CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
+STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
+CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
 
 # magic places a generated device at box X Y, in hundredths of a micron
 DEVICE_PITCH = 1000.0

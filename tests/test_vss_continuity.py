@@ -92,3 +92,44 @@ class Continuity(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TopCell(unittest.TestCase):
+    """The drawn top cell as it stands, and a copy of its script with one VSS strap
+    left out. Both draw from the block GDS that make layout writes."""
+
+    @classmethod
+    def setUpClass(cls):
+        scratch = tempfile.TemporaryDirectory()
+        cls.addClassCleanup(scratch.cleanup)
+        cls.work = Path(scratch.name)
+        blocks = sorted((ROOT / "build" / "gds").glob("ridcav_*.gds"))
+        blocks = [path for path in blocks if path.stem != "ridcav_wiring"]
+        if len(blocks) != 5:
+            raise AssertionError(f"expected the five block GDS in build/gds, found {[path.name for path in blocks]}; run make layout")
+        for name, patch in (("as_drawn", None), ("strap_missing", CASES / "top_vss_strap_missing.patch")):
+            copy = cls.work / name
+            (copy / "gds").mkdir(parents=True)
+            subprocess.run(["cp", "-r", str(ROOT / "layout"), str(copy)], check=True)
+            for path in blocks:
+                subprocess.run(["cp", str(path), str(copy / "gds")], check=True)
+            if patch:
+                subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+            result = subprocess.run([PYTHON, "layout/ridcav.py", "--out", "gds"], cwd=copy,
+                                    capture_output=True, text=True)
+            if result.returncode != 0:
+                raise AssertionError(f"the top cell's script failed on {name}\n{result.stderr}")
+
+    def check(self, name):
+        result = subprocess.run([PYTHON, "scripts/vss_continuity.py", str(self.work / name / "gds" / "ridcav.gds"),
+                                 "--cell", "ridcav"], cwd=ROOT, capture_output=True, text=True)
+        return result.returncode, result.stdout.splitlines()
+
+    def test_as_drawn(self):
+        code, lines = self.check("as_drawn")
+        self.assertEqual(code, 0, lines)
+
+    def test_strap_missing(self):
+        code, lines = self.check("strap_missing")
+        self.assertNotEqual(code, 0, lines)
+        self.assertTrue(any("ridcav_switches" in line for line in lines if line.startswith("VSS piece")), lines)
