@@ -7,13 +7,10 @@ xsw VDD 0 VR1 VR2 CLK EXC SNS VOUT PH1 PH1B PH2 PH2B ridcav_switches
 xarr VDD 0 VR1 VR2 SNS PH1 PH1B PH2 PH2B CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM ridcav_trim_array
 .include ../ip/ridcav_trim_array.spice
 
-* top-level wiring between the blocks, as estimated in ridcav_core
-cw_sns SNS 0 60f
-cw_vout VOUT 0 40f
-cw_ph1 PH1 0 40f
-cw_ph1b PH1B 0 40f
-cw_ph2 PH2 0 40f
-cw_ph2b PH2B 0 40f
+* wiring between the blocks, from the drawn top cell; the bias lines and CMP are
+* absent here and sit on ground
+xwires VDD 0 VR1 VR2 CLK EXC SNS VOUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM 0 PH1 PH1B PH2 PH2B 0 0 ridcav_wires
+.include ../ip/ridcav_wires.spice
 
 * supplies, references and clock as in the converter's fixture
 vvdd vdd_drv 0 {vdd}
