@@ -97,14 +97,16 @@ figures: layout
 unit:
 	$(PYTHON) -m unittest discover -s tests -p "test_*.py" -v
 
-signoff: layout
+signoff: all
 	signoff run signoff/ridcav_core.toml
+	signoff run signoff/ridcav_macro.toml
 	signoff run signoff/ridcav.toml
 
-# the configurations side by side: the core's short run on two cores, the converter on eight
+# the configurations side by side: the core's and the macro's short runs on two cores each,
+# the converter on eight
 test: all unit
 	@status=0; \
-	bash scripts/signoff_all.sh signoff/ridcav_core.toml:2 signoff/ridcav.toml:8 || status=$$?; \
+	bash scripts/signoff_all.sh signoff/ridcav_core.toml:2 signoff/ridcav_macro.toml:2 signoff/ridcav.toml:8 || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # README tables from the last signoff run
@@ -113,11 +115,13 @@ results:
 	@echo
 	$(PYTHON) scripts/results_table.py --config signoff/ridcav_core.toml --values build/signoff/ridcav_core/spec/values.csv
 	@echo
+	$(PYTHON) scripts/results_table.py --config signoff/ridcav_macro.toml --values build/signoff/ridcav_macro/spec/values.csv
+	@echo
 	$(PYTHON) scripts/results_table.py --datasheet
 	@echo
 	$(PYTHON) scripts/cpu_time.py
 	@echo
-	$(PYTHON) scripts/cpu_time.py --configs ridcav_core ridcav
+	$(PYTHON) scripts/cpu_time.py --configs ridcav_core ridcav_macro ridcav
 
 # power-up with VR2 ahead of VDD, a listed case against the power-up rule
 vr2-first:

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Picture of the drawn blocks for the README: the cells side by side, from build/gds."""
+"""Pictures for the README and datasheet from build/gds: the drawn blocks side by side,
+and the whole macro."""
 
 import argparse
 import os
@@ -11,6 +12,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parents[1]
 # one cell for each block script beside the shared module
 CELLS = sorted(path.stem for path in (ROOT / "layout").glob("ridcav_*.py") if path.stem != "ridcav_layout")
+MACRO = "ridcav"
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 GAP_UM = 10.0
 
@@ -19,6 +21,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "layout_blocks.png")
+    parser.add_argument("--macro-out", type=Path, default=ROOT / "doc" / "layout_macro.png")
     args = parser.parse_args()
 
     # one layout with the cells in a row, bottoms aligned
@@ -45,6 +48,19 @@ def main():
     view.zoom_fit()
     view.save_image(str(args.out), 1400, 520)
     print(f"wrote {args.out}")
+
+    # the macro at the aspect of its outline
+    macro = db.Layout()
+    macro.read(str(args.gds / f"{MACRO}.gds"))
+    box = macro.cell(MACRO).dbbox()
+    view = lay.LayoutView()
+    view.load_layout(str(args.gds / f"{MACRO}.gds"), True)
+    view.load_layer_props(str(LAYERS))
+    view.max_hier()
+    view.zoom_fit()
+    width = 1200
+    view.save_image(str(args.macro_out), width, int(width * box.height() / box.width()) + 40)
+    print(f"wrote {args.macro_out}")
 
 
 if __name__ == "__main__":
