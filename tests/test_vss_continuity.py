@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases"
 
 # The check and the layouts need klayout, which only some interpreters have. We fail
 # rather than skip when it is missing, so a pass always means the check ran.
-PYTHON = os.environ.get("PYTHON_EXE") or sys.executable
+PYTHON = os.environ.get("PYTHON_KLAYOUT") or os.environ.get("PYTHON_EXE") or sys.executable
 
 
 class Continuity(unittest.TestCase):
@@ -103,10 +103,11 @@ class TopCell(unittest.TestCase):
         scratch = tempfile.TemporaryDirectory()
         cls.addClassCleanup(scratch.cleanup)
         cls.work = Path(scratch.name)
-        blocks = sorted((ROOT / "build" / "gds").glob("ridcav_*.gds"))
-        blocks = [path for path in blocks if path.stem != "ridcav_wiring"]
-        if len(blocks) != 5:
-            raise AssertionError(f"expected the five block GDS in build/gds, found {[path.name for path in blocks]}; run make layout")
+        blocks = [ROOT / "build" / "gds" / f"ridcav_{name}.gds"
+                  for name in ("bias", "opamp", "switches", "trim_array", "comparator")]
+        missing = [path.name for path in blocks if not path.exists()]
+        if missing:
+            raise AssertionError(f"no {missing} in build/gds; run make layout")
         for name, patch in (("as_drawn", None), ("strap_missing", CASES / "top_vss_strap_missing.patch")):
             copy = cls.work / name
             (copy / "gds").mkdir(parents=True)
