@@ -105,17 +105,15 @@ class Block:
 
 def draw(layout, gds):
     sheet = Sheet(layout, "ridcav")
-    via = sheet.via
 
     def stack(x, y, lower, upper):
         """Via stack whose metal3 landing, when it only passes through, meets the
         metal3 minimum area."""
-        via(x, y, lower, upper)
+        sheet.via(x, y, lower, upper)
         levels = ["met1", "met2", "met3", "met4", "met5"]
         if levels.index(lower) < 2 < levels.index(upper):
             sheet.box("met3", x - MET3_PAD / 2, y - MET3_PAD / 2, x + MET3_PAD / 2, y + MET3_PAD / 2)
 
-    sheet.via = stack
     blocks = {name: Block(sheet, name, gds / f"{name}.gds", *place) for name, place in BLOCKS.items()}
     bias, comparator, opamp, switches, trim = (blocks[name] for name in BLOCKS)
     nets = {}
@@ -153,7 +151,7 @@ def draw(layout, gds):
     def vss_strap(points):
         """VSS from under its ring along metal1 to a block's rail."""
         x, y = points[0]
-        sheet.via(x, y, "met1", "met4")
+        stack(x, y, "met1", "met4")
         wire("met1", points, STRAP)
 
     def vdd_strap(points, ring_side="west"):
@@ -162,7 +160,7 @@ def draw(layout, gds):
         half = STRAP5 / 2
         edge = {"west": (half, y), "east": (WIDTH - half, y), "south": (x, half)}[ring_side]
         wire("met5", [edge, (x, y)], STRAP5)
-        sheet.via(x, y, "met1", "met5")
+        stack(x, y, "met1", "met5")
         wire("met1", points, STRAP)
 
     # switch block
@@ -183,20 +181,18 @@ def draw(layout, gds):
     vdd_strap([(VDD_STACK, bias.box.bottom + 20.0), (left + 2.3, bias.box.bottom + 20.0)])
 
     # trim array, from the east ring
-    for net, stack in (("VSS", WIDTH - VSS_STACK), ("VDD", WIDTH - VDD_STACK)):
-        x, y, _ = trim.pin(net)
-        rail_end = trim.box.right - 0.55
-        if net == "VSS":
-            vss_strap([(stack, y), (rail_end - 0.5, y)])
-        else:
-            vdd_strap([(stack, y), (rail_end - 0.5, y)], "east")
+    rail_end = trim.box.right - 1.05
+    y = trim.pin("VSS")[1]
+    vss_strap([(WIDTH - VSS_STACK, y), (rail_end, y)])
+    y = trim.pin("VDD")[1]
+    vdd_strap([(WIDTH - VDD_STACK, y), (rail_end, y)], "east")
 
     # op-amp: VSS from the south ring, VDD through the gap beside the comparator
     x_amp = (opamp.box.left + opamp.box.right) / 2
     vss_strap([(x_amp, VSS_STACK), (x_amp, opamp.box.bottom + 0.8)])
     top = opamp.box.top
     wire("met5", [(X_AMP_VDD, STRAP5 / 2), (X_AMP_VDD, top + 2.0), (opamp.box.left + 2.0, top + 2.0)], STRAP5)
-    sheet.via(opamp.box.left + 2.0, top + 2.0, "met1", "met5")
+    stack(opamp.box.left + 2.0, top + 2.0, "met1", "met5")
     wire("met1", [(opamp.box.left + 2.0, top + 2.0), (opamp.box.left + 2.0, top - 0.6)], STRAP)
 
     # SNS: a short bridge from the switch block to the array's spine, down the channel
@@ -205,9 +201,9 @@ def draw(layout, gds):
     wire("met4", [(x_sns - 0.5, y_sns), (trim.box.left + 0.5, y_sns)], SNS_WIDTH, "SNS")
     wire("met4", [(X_SNS, y_sns), (X_SNS, Y_SNS_DROP)], SNS_WIDTH)
     x, y, _ = opamp.pin("INN")
-    sheet.via(X_SNS, y, "met2", "met4")
+    stack(X_SNS, y, "met2", "met4")
     wire("met2", [(X_SNS, y), (x - 0.1, y)])
-    sheet.via(X_SNS, Y_SNS_DROP, "met3", "met4")
+    stack(X_SNS, Y_SNS_DROP, "met3", "met4")
     wire("met3", [(X_SNS, Y_SNS_DROP), (X_SNS, SIGNAL / 2)])
     pin("SNS", "met3", X_SNS, 0.0, "south")
 
@@ -215,21 +211,21 @@ def draw(layout, gds):
     # comparator's input
     x, y_vout, _ = switches.pin("VOUT")
     wire("met2", [(x - 0.5, y_vout), (X_VOUT, y_vout)], 0.32, "VOUT")
-    sheet.via(X_VOUT, y_vout, "met2", "met3")
+    stack(X_VOUT, y_vout, "met2", "met3")
     wire("met3", [(X_VOUT, y_vout), (X_VOUT, VOUT_WIDTH / 2)], VOUT_WIDTH)
     x, y, _ = opamp.pin("OUT")
     wire("met3", [(X_VOUT, y), (x - 0.5, y)], VOUT_WIDTH)
     wire("met3", [(X_VOUT, Y_SOUTH_VOUT), (X_GAP_VOUT, Y_SOUTH_VOUT)], VOUT_WIDTH)
     x, y, _ = comparator.pin("INP")
     wire("met3", [(X_GAP_VOUT, Y_SOUTH_VOUT), (X_GAP_VOUT, y)], VOUT_WIDTH)
-    sheet.via(X_GAP_VOUT, y, "met2", "met3")
+    stack(X_GAP_VOUT, y, "met2", "met3")
     wire("met2", [(X_GAP_VOUT, y), (x - 0.3, y)])
     pin("VOUT", "met3", X_VOUT, 0.0, "south", VOUT_WIDTH)
 
     # EXC straight down the channel
     x, y, _ = switches.pin("EXC")
     wire("met2", [(x - 0.5, y), (X_EXC, y)], 0.32, "EXC")
-    sheet.via(X_EXC, y, "met2", "met3")
+    stack(X_EXC, y, "met2", "met3")
     wire("met3", [(X_EXC, y), (X_EXC, SIGNAL / 2)])
     pin("EXC", "met3", X_EXC, 0.0, "south")
 
@@ -239,36 +235,36 @@ def draw(layout, gds):
     def track(net, x, y_from):
         """A metal3 riser from a block's pin at (x, y_from) up to the net's track."""
         wire("met3", [(x, y_from), (x, y_track[net])], net=net)
-        sheet.via(x, y_track[net], "met2", "met3")
+        stack(x, y_track[net], "met2", "met3")
 
     # VR1 and VR2: risers from inside the switch block, the channel, the array's
     # west side and the pins north of the channel
     x, y, _ = switches.pin("VR2")
     track("VR2", x + 0.08, y + 35.0)
     x, y, _ = switches.pin("VR1")
-    sheet.via(x + 0.78, y, "met2", "met3")
+    stack(x + 0.78, y, "met2", "met3")
     track("VR1", x + 0.78, y)
     for net, x_channel, x_switch in (("VR2", X_VR2, switches.pin("VR2")[0] + 0.08),
                                      ("VR1", X_VR1, switches.pin("VR1")[0] + 0.78)):
         wire("met2", [(x_switch, y_track[net]), (x_channel, y_track[net])])
-        sheet.via(x_channel, y_track[net], "met2", "met3")
+        stack(x_channel, y_track[net], "met2", "met3")
         x, y, _ = trim.pin(net)
         bottom = y if net == "VR2" else Y_SOUTH_VR1
         wire("met3", [(x_channel, HEIGHT - SIGNAL / 2), (x_channel, bottom)])
-        sheet.via(x_channel, y, "met2", "met3")
+        stack(x_channel, y, "met2", "met3")
         wire("met2", [(x_channel, y), (x + 0.6, y)], 0.32)
         pin(net, "met3", x_channel, HEIGHT, "north")
 
     # VR1 to the op-amp's and comparator's other inputs
     x, y, _ = opamp.pin("INP")
-    sheet.via(X_VR1, y, "met2", "met3")
+    stack(X_VR1, y, "met2", "met3")
     wire("met2", [(X_VR1, y), (x - 0.1, y)])
-    sheet.via(X_VR1, Y_SOUTH_VR1, "met2", "met3")
+    stack(X_VR1, Y_SOUTH_VR1, "met2", "met3")
     wire("met2", [(X_VR1, Y_SOUTH_VR1), (X_GAP_VR1, Y_SOUTH_VR1)])
-    sheet.via(X_GAP_VR1, Y_SOUTH_VR1, "met2", "met3")
+    stack(X_GAP_VR1, Y_SOUTH_VR1, "met2", "met3")
     x, y, _ = comparator.pin("INN")
     wire("met3", [(X_GAP_VR1, Y_SOUTH_VR1), (X_GAP_VR1, y)])
-    sheet.via(X_GAP_VR1, y, "met2", "met3")
+    stack(X_GAP_VR1, y, "met2", "met3")
     wire("met2", [(X_GAP_VR1, y), (x - 0.3, y)])
 
     # phases from the switch block's north edge to the array's
@@ -287,27 +283,27 @@ def draw(layout, gds):
 
     # TRIM along the north channel and the west margin to the comparator's enable
     x, _, _ = trim.pin("TRIM")
-    sheet.via(x, y_track["TRIM"], "met2", "met3")
+    stack(x, y_track["TRIM"], "met2", "met3")
     wire("met2", [(x, y_track["TRIM"]), (X_TRIM, y_track["TRIM"])])
-    sheet.via(X_TRIM, y_track["TRIM"], "met2", "met3")
+    stack(X_TRIM, y_track["TRIM"], "met2", "met3")
     x, y, _ = comparator.pin("EN")
     wire("met3", [(X_TRIM, y_track["TRIM"]), (X_TRIM, y)])
-    sheet.via(X_TRIM, y, "met2", "met3")
+    stack(X_TRIM, y, "met2", "met3")
     wire("met2", [(X_TRIM, y), (x + 0.3, y)])
 
     # CLK from the west pin to the switch block and down to the comparator
     x, y_clk, _ = switches.pin("CLK")
     wire("met2", [(0.16, y_clk), (x + 0.5, y_clk)], 0.32, "CLK")
-    sheet.via(X_CLK, y_clk, "met2", "met3")
+    stack(X_CLK, y_clk, "met2", "met3")
     x, y, _ = comparator.pin("CLK")
     wire("met3", [(X_CLK, y_clk), (X_CLK, y)])
-    sheet.via(X_CLK, y, "met2", "met3")
+    stack(X_CLK, y, "met2", "met3")
     wire("met2", [(X_CLK, y), (x + 0.3, y)], 0.32)
     pin("CLK", "met2", 0.0, y_clk, "west", 0.32)
 
     # CMP straight down from the comparator's output
     x, y, _ = comparator.pin("OUT")
-    sheet.via(x, y, "met2", "met3")
+    stack(x, y, "met2", "met3")
     wire("met3", [(x, y), (x, SIGNAL / 2)], net="CMP")
     pin("CMP", "met3", x, 0.0, "south")
 
@@ -315,29 +311,29 @@ def draw(layout, gds):
     # way, then above the comparator to the op-amp's west side
     x, y, _ = bias.pin("VBP")
     x_vbp, y_vbp = x + 0.0, y + 1.8
-    sheet.via(x_vbp, y_vbp, "met1", "met3")
+    stack(x_vbp, y_vbp, "met1", "met3")
     x, y, _ = comparator.pin("VBP")
     wire("met3", [(x_vbp, y), (x_vbp, Y_VBP)], net="VBP")
-    sheet.via(x_vbp, y, "met2", "met3")
+    stack(x_vbp, y, "met2", "met3")
     wire("met2", [(x_vbp, y), (x + 0.9, y)])
-    sheet.via(x_vbp, Y_VBP, "met2", "met3")
+    stack(x_vbp, Y_VBP, "met2", "met3")
     wire("met2", [(x_vbp, Y_VBP), (X_GAP_VBP, Y_VBP)])
-    sheet.via(X_GAP_VBP, Y_VBP, "met2", "met3")
+    stack(X_GAP_VBP, Y_VBP, "met2", "met3")
     x, y, _ = opamp.pin("VBP")
     wire("met3", [(X_GAP_VBP, Y_VBP), (X_GAP_VBP, y)])
-    sheet.via(X_GAP_VBP, y, "met2", "met3")
+    stack(X_GAP_VBP, y, "met2", "met3")
     wire("met2", [(X_GAP_VBP, y), (x + 0.3, y)])
 
     x, y, _ = bias.pin("VBN")
     x_vbn, y_vbn = x + 11.0, y
-    sheet.via(x_vbn, y_vbn, "met1", "met3")
+    stack(x_vbn, y_vbn, "met1", "met3")
     wire("met3", [(x_vbn, y_vbn), (x_vbn, Y_VBN)], net="VBN")
-    sheet.via(x_vbn, Y_VBN, "met2", "met3")
+    stack(x_vbn, Y_VBN, "met2", "met3")
     wire("met2", [(x_vbn, Y_VBN), (X_GAP_VBN, Y_VBN)])
-    sheet.via(X_GAP_VBN, Y_VBN, "met2", "met3")
+    stack(X_GAP_VBN, Y_VBN, "met2", "met3")
     x, y, _ = opamp.pin("VBN")
     wire("met3", [(X_GAP_VBN, Y_VBN), (X_GAP_VBN, y)])
-    sheet.via(X_GAP_VBN, y, "met2", "met3")
+    stack(X_GAP_VBN, y, "met2", "met3")
     wire("met2", [(X_GAP_VBN, y), (x + 0.3, y)])
 
     return sheet, nets
