@@ -496,6 +496,64 @@ Planted faults on drawn blocks
    with 31 units on bit 5, and model_error reads 0.71% at the 600 fF rest,
    the missing unit's 7.3 fF at code 51.
 
+Top cell floorplan
+   The switch block's phase generator and CF array make a 163 um long
+   strip, so it sets the macro's width with the trim array east of it. The
+   array's SNS spine faces CF's SNS bus across an 8 um channel, and the
+   op-amp is mirrored below the channel with its inputs and output facing
+   it. SNS is a 1 um metal4 bridge from CF's bus to the spine, and a drop
+   down the channel to the op-amp's inverting input and on to the SNS pin.
+   The comparator and the bias sit west of the op-amp under the switch
+   block, the phases and the trim lines run in a channel north of both top
+   blocks, and CODE, TRIM, VR1 and VR2 leave north, SNS, VOUT, EXC and CMP
+   south, and CLK west. The outline is 287 x 157 um, and the blocks fill
+   52% of it. The corner under the trim array, about 95 x 95 um, is empty.
+
+Bias VSS strap that missed its ring
+   The first strap to the bias ran along y = -3.81 um in the bias's own
+   frame, 0.7 um below the end of its NMOS guard ring's metal1, so it
+   landed on nothing. LVS still matched, because every block taps the
+   substrate. signoff's lvs flagged xm8 as reaching its net only through the
+   substrate, and the VSS continuity check (scripts/vss_continuity.py) found
+   the bias apart from the other four blocks. The strap now lands on the
+   ring's west side, at y = -1.0 um.
+
+Metal3 landings and a via pad in the top cell
+   Via stacks from metal1 to metal4 and metal5 left 0.37 um metal3 landings
+   of 0.14 um2 against the 0.24 um2 minimum area (11 KLayout and 33 Magic
+   errors). The top cell's stacks now draw a 0.5 um landing. The VBN stack
+   inside the bias sat 0.13 um from the next drain finger and moved 0.5 um
+   along the gate bar.
+
+EXC beside SNS
+   In the first channel EXC ran on metal3 1.9 um from the SNS drop for about
+   90 um, and the extracted wiring put 1.2 fF from EXC into SNS, which adds
+   to the sensor as a fixed part of Cx. The drop now runs next to the op-amp
+   with VOUT between it and EXC, and EXC to SNS is 0.15 fF. SNS to VOUT is
+   3.0 fF now, in parallel with CF, which lowers the span by about 0.26%.
+   span_typical read 0.7965 V at tt in a scratch run on the drawn top's wire
+   loads, against 0.7985 V on the estimated ones.
+
+Wire loads from the drawing
+   ``make wires`` extracts the top cell's own shapes with the blocks left
+   out (build/gds/ridcav_wiring.gds, written by layout/ridcav.py) and writes
+   ip/ridcav_wires.spice, with every coupling between two nets kept. On SNS
+   it gives 13.7 fF, against 60 fF in the estimate it replaced. The flat
+   extraction of the whole macro puts 110.8 fF on SNS, and the leaves' own
+   extractions 97.4 fF on their SNS ports, which leaves 13.3 fF, so the two
+   ways of taking the top's wiring agree within 0.4 fF. The phases carry 17
+   to 31 fF each (40 fF estimated), VOUT 31 fF (40 fF), VBP 14 fF and VBN
+   12 fF (30 and 20 fF). The VDD ring over the VSS ring adds 260 fF of supply
+   decoupling.
+
+Ring pins of the abstract
+   Magic makes a pin of the labelled metal only, up to its first contact,
+   and puts the rest under obstruction. With one label on the west side of
+   each ring, the LEF's VDD and VSS were that side alone. A label on each
+   side gives the north and south sides as pins. Magic also draws pwell
+   around taps 5 nm past the implant, which made a block's abstract taller
+   than its GDS, so ``make lef`` hands Magic the GDS cell's box.
+
 Model and logic
 ---------------
 

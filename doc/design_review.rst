@@ -336,8 +336,13 @@ stopped at five faults. Nothing of the plan had been built.
        cw_ lines when its layout lands.
      - The trim array and the comparator lost their cw_ lines with their
        layouts. Their lvs items pass in signoff/ridcav_core.toml, and
-       signoff/ridcav.toml simulates their extracted netlists. The top's
-       two views come with the top cell, which is not drawn yet.
+       signoff/ridcav.toml simulates their extracted netlists. The top cell
+       (layout/ridcav.py) is matched against build/lvs/ridcav.spice, which
+       make writes from ip/ridcav.spice's leaf instances with no C element
+       (scripts/lvs_netlist.py); the simulated top instantiates the
+       generated wire loads, ip/ridcav_wires.spice. ``signoff extract`` on
+       signoff/ridcav_macro.toml matched before the first whole run, and
+       its lvs and pex items pass in the clean-clone run on dc82a8f.
    * - M2
      - The fault cr_msb_unit_missing changed the schematic only, so with
        the array drawn its faulted copy would no longer match the layout
@@ -356,7 +361,13 @@ stopped at five faults. Nothing of the plan had been built.
      - The planted top fault breaks VDD or moves a pin, and VSS continuity
        is a 'tool:' item with a small connectivity check over metal and
        vias.
-     - Comes with the top cell, which is not drawn yet.
+     - The fault top_comparator_vdd_strap_missing of
+       signoff/ridcav_macro.toml leaves out the comparator's VDD strap and
+       is caught by lvs in the clean-clone run on dc82a8f. VSS continuity is
+       a 'tool:' item on signoff/pending; its stand-in,
+       scripts/vss_continuity.py, runs in the unit tests on the drawn top
+       (pass) and on a copy with the switch block's strap left out (fail).
+       It also found a real miss, the bias's first strap (design notes).
    * - M4
      - The 45-minute CI limit left one minute, and extracting the trim
        array and comparator slows the benches that hold them.
@@ -383,10 +394,16 @@ stopped at five faults. Nothing of the plan had been built.
      - low
      - The top's own wiring comes from an extraction with the blocks as
        black boxes, or the flat total less the leaves'.
-     - Comes with the top cell, which is not drawn yet.
+     - ``make wires`` extracts the top's own shapes with the blocks left
+       out. Its SNS figure, 13.7 fF, is within 0.4 fF of the flat macro's
+       110.8 fF less the leaves' 97.4 fF (design notes, Wire loads from the
+       drawing). A unit test fails when the committed loads differ from the
+       drawing.
    * - M7
      - The LEF would not be built in CI, so the lef check would find no
        file.
      - low
      - lef joins all.
-     - Comes with the top cell, which is not drawn yet.
+     - ``make all`` writes build/lef/ridcav.lef with Magic, and the lef
+       item of signoff/ridcav_macro.toml passes in the clean-clone run on
+       dc82a8f.

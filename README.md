@@ -26,9 +26,10 @@ power-up rule and the tester's trim procedure. A real-number SystemVerilog model
     bias ──VBP,VBN──► op-amp, comparator            comparator (VOUT against VR1, on CLK, EN = TRIM) ──► CMP
                                                     trim logic (CMP in; CODE, TRIM, DONE out)
 
-All five analog blocks (bias, op-amp, switch network, trim array and comparator) are drawn and
-simulated from their extracted layouts. The wires between them are still estimates, and the top cell
-that places them is not drawn yet. The trim logic is RTL, synthesised and routed on its own.
+All five analog blocks (bias, op-amp, switch network, trim array and comparator) are drawn, placed
+in one top cell with its supply ring and pins, and simulated from their extracted layouts, with the
+wiring between them extracted from the top cell. The macro is 287 x 157 um and comes with its LEF.
+The trim logic is RTL, synthesised and routed on its own.
 
 ## Results
 
@@ -37,8 +38,8 @@ with ../shared beside it and an empty HOME. It runs `make test`: the unit tests,
 signoff/ridcav_core.toml and on signoff/ridcav.toml side by side. ridcav_core ended in SIGNOFF PASS and
 ridcav in SIGNOFF OPEN, whose one failing item, the project's row model_settling, stands in
 signoff/pending. All four planted faults were caught, and the run took 52 min 9 s on 8 cores. Every
-analog block is simulated from its extracted netlist (capacitance only) in every row, with the estimated
-wires between the blocks, so view "extracted" holds for every bench of the converter. The model rows
+analog block is simulated from its extracted netlist (capacitance only) in every row, with the wiring
+between the blocks extracted from the top cell, so view "extracted" holds for every bench of the converter. The model rows
 compare the real-number model with that view; the logic rows run the RTL and its synthesised gates in
 Icarus, and the flow rows read the routed block. Each corner column holds the worst value of the row at
 that corner over its conditions and, where the row has them, its 16 fixed-seed mismatch samples. The
@@ -141,6 +142,32 @@ against 0.7985 V extracted. At ss_cold and ff_hot the correction takes CF at the
 MIM values with the wiring unscaled, so those two are estimates. With Cc as drawn the worst phase margin is 64.0 deg
 (ff_hot, phase 1, Cx 1640 fF). The redraw took 84 fF of Cc that was never there and about 1.9 deg of
 margin, and the bias's lower current at ff_hot about 3.7 deg more.
+
+## The macro
+
+![The Ridcav macro, 287.0 x 157.0 um; SNS carries 110.8 fF in its extraction, 13.7 fF of it between the blocks](doc/layout_macro.png)
+
+The top cell `ridcav` (layout/ridcav.py) places the five blocks in a 287.0 x 157.0 um outline. The
+switch block and the trim array form the top row, with CF's SNS bus and the array's SNS spine facing
+each other across a channel; the op-amp is mirrored below it with its inputs and output facing the
+channel, and the comparator and bias sit west of the op-amp. SNS is a 1 um metal4 bridge between the
+two buses and a drop down the channel to the op-amp and to its pin. The phases and the trim lines run
+north of both top blocks, away from SNS. VSS is a ring on metal4 with VDD on metal5 over it, strapped
+into each block's own rails. Pins: CODE0 to CODE5, TRIM, VR1 and VR2 on the north side, SNS, VOUT,
+EXC and CMP on the south side, and CLK on the west side (datasheet, Macro).
+
+In the flat extraction of the macro SNS carries 110.8 fF, of which 13.7 fF is the wiring between the
+blocks; the rest lies inside the op-amp, the switch block and the array. `make wires` extracts the top
+cell's own shapes with the blocks left out and writes the wire loads that every bench simulates,
+ip/ridcav_wires.spice; they replaced estimates of 60 fF on SNS and 40 fF on each phase (design notes,
+Wire loads from the drawing).
+
+signoff/ridcav_macro.toml signs off the whole macro: DRC with KLayout's deck and Magic's full rules,
+LVS against build/lvs/ridcav.spice (the leaf blocks wired as in ip/ridcav.spice, written by make),
+extraction, the LEF, one full-scale step on the extracted macro at tt (row macro_span) and a planted
+top fault, the comparator's VDD strap left out, which LVS must catch. LVS cannot see a VSS strap left
+out, because every block taps the substrate, so scripts/vss_continuity.py (`make vss`) requires every
+VSS label in the macro on one net over metal and vias; it is a 'tool:' item on signoff/pending.
 
 ## CI time
 
@@ -249,15 +276,34 @@ code_static. VR1 and VR2 must never exceed VDD by more than 0.3 V, so they are a
 VDD (with VR2 first the VR2 pin back-feeds VDD with a few milliamperes, see `make vr2-first` and the
 datasheet).
 
+## Taking the IP
+
+| What | Where | Made by |
+|---|---|---|
+| GDS of the macro | build/gds/ridcav.gds, top cell `ridcav` with the five block cells | `make` |
+| LEF abstract | build/lef/ridcav.lef | `make` (`make lef`) |
+| SPICE for simulation | ip/ridcav.spice (subcircuit `ridcav`), which includes ip/ridcav_wires.spice, with the blocks in ip/ridcav_*.spice | committed |
+| SPICE for LVS | build/lvs/ridcav.spice, the leaf blocks wired with no capacitor | `make` |
+| Extracted netlist | build/extracted/ridcav.spice, flat, capacitance only | `signoff extract signoff/ridcav_macro.toml ridcav` |
+| Real-number model | rtl/ridcav_model.sv with the trim logic rtl/ridcav_trim.sv | committed |
+
+Only the GDS and the LEF are needed to place the macro. The model is for system simulation of the
+converter with its ADC, and the datasheet gives its parameters at each corner.
+
 ## Using the project
 
-    make             # builds the trim logic (Icarus image and a generic Yosys synthesis) and the core's GDS
+    make             # the trim logic (Icarus image and a generic Yosys synthesis), the blocks' and the macro's GDS,
+                     # the macro's LVS schematic and its LEF
     make run         # one trim at tt on the extracted core, then conversions across the Cx range; writes build/run/vout_vs_cx.png
-    make test        # unit tests, then `signoff run` on signoff/ridcav_core.toml and signoff/ridcav.toml, then prints signoff/pending
+    make test        # unit tests, then `signoff run` on signoff/ridcav_core.toml, signoff/ridcav_macro.toml and
+                     # signoff/ridcav.toml side by side, then prints signoff/pending
+    make lef         # the macro's LEF abstract, build/lef/ridcav.lef, written by Magic from its GDS
     make results     # the README's tables from the last signoff runs
     make crossings   # each block's shortest bench once at the crossings; writes its table into doc/design_notes.rst
     make mim         # one unit of each MIM type drawn and extracted alone, against the kit's model
-    make figures     # the picture of the drawn blocks
+    make figures     # the pictures of the drawn blocks and of the macro
+    make wires       # the wiring between the blocks, extracted from the top cell into ip/ridcav_wires.spice
+    make vss         # VSS as one net over metal and vias in the top cell
     make curves      # the datasheet's curves (VOUT against Cx, settling, loop gain) from runs on the extracted core
     make records     # linearity in 1 fF steps, a trim at every rest and the phase 2 settling, on the model with each
                      # corner's parameters; also writes the logic testbench's corner cases
@@ -277,12 +323,12 @@ that failed is on the list of open items, signoff/pending, which `make test` pri
 
 | Folder | Contents |
 |---|---|
-| ip | the five blocks and the top level, hand-written SPICE |
-| layout | one klayout.db script a drawn block and their shared module (layers, Magic's device generators, rings, MIM units) |
+| ip | the five blocks and the top level, hand-written SPICE, and the wire loads generated from the top cell |
+| layout | one klayout.db script a drawn block, the top cell's script and their shared module (layers, Magic's device generators, rings, MIM units) |
 | rtl | the trim logic and the converter's real-number model, SystemVerilog |
 | flow | the trim logic's OpenROAD-flow-scripts configuration, constraints and driver script |
 | benches | the benches (ngspice decks; the trim, model, logic and flow benches as Python commands around ngspice, Icarus and the flow; the model's and the logic's testbenches) and the crossing corners |
 | signoff | the sign-off configurations, the locked limits and the open items |
 | tests | unit tests of the project's own measurement and report code, their inputs in tests/cases, planted faults in tests/faults |
 | doc | datasheet, design review, design notes, the model records, the curves and the layout picture |
-| scripts | `make run`, the results, crossings and model record tables, the curves and the layout picture |
+| scripts | `make run`, the results, crossings and model record tables, the curves, the layout pictures, the LVS schematic, the wire loads, the LEF's Magic script and the VSS continuity check |

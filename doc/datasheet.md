@@ -69,6 +69,36 @@ The trim logic, module ridcav_trim, is synthesised into the digital part of the 
 | trim | output | to TRIM |
 | done | output | high from the end of a search until reset |
 
+## Macro
+
+![The Ridcav macro, 287.0 x 157.0 um](layout_macro.png)
+
+Ridcav is the hard macro `ridcav`, 287.0 x 157.0 um (0.045 mm2) with its origin at the lower-left
+corner. A supply ring 3 um wide runs round the edge, VSS on metal4 with VDD on metal5 directly over it,
+and the LEF gives the ring's north and south sides as the VDD and VSS pins. Connect VDD on metal5 and
+VSS on metal4 at those sides. The macro uses li and metal1 to metal5 and obstructs all of them over its
+area, so no chip route may cross it. Every signal pin is a wire of its own metal that reaches the
+outline under the ring.
+
+| Side | Pin | Metal | Position of the pin's centre (um) |
+|---|---|---|---|
+| West | CLK | metal2 | y = 113.48 |
+| South | CMP | metal3 | x = 54.72 |
+| South | SNS | metal3 | x = 177.30 |
+| South | VOUT | metal3, 1.0 um wide | x = 179.20 |
+| South | EXC | metal3 | x = 181.00 |
+| North | VR1 | metal3 | x = 183.00 |
+| North | VR2 | metal3 | x = 184.20 |
+| North | CODE0 to CODE5 | metal3 | x = 189.17, 202.22, 215.27, 228.32, 241.37, 254.42 |
+| North | TRIM | metal3 | x = 267.47 |
+| Ring | VSS | metal4 | north and south sides |
+| Ring | VDD | metal5 | north and south sides |
+
+Signal pins are 0.4 um wide unless noted. SNS is the op-amp's inverting input and carries 110.8 fF
+inside the macro in its extraction, 13.7 fF of it the wiring between the blocks. Keep the sensor's SNS
+lead short and away from EXC, CLK and the digital routing: capacitance from EXC to SNS adds to Cx, and
+capacitance from SNS to ground slows phase 2. Inside the macro EXC couples 0.15 fF into SNS.
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
@@ -119,7 +149,7 @@ Every figure below comes from one sign-off run, `bash .ci/run` in a fresh clone 
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Min and max cover the three
 corners, the row's conditions and, where marked, 16 fixed-seed mismatch samples at each corner. Typ is
 the worst value at tt. The view says what was simulated: "extracted" is the five drawn blocks from their
-layouts (capacitance only), with the estimated wires between them.
+layouts (capacitance only), with the wiring between them extracted from the top cell.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
 |---|---|---|---|---|---|---|---|
@@ -280,8 +310,8 @@ feedback through the reset switch) has the higher crossover; phase 2 has a feedb
 ![The drawn blocks](layout_blocks.png)
 
 The five drawn blocks: bias (27.0 x 25.7 um), comparator (67.9 x 71.6 um), op-amp (64.0 x 63.5 um),
-switch network with CF (163.1 x 58.4 um) and trim array (95.6 x 43.1 um). The top cell that places
-them, its pins and its LEF are not drawn in this release.
+switch network with CF (163.1 x 58.4 um) and trim array (95.6 x 43.1 um). The macro that places them
+is under Macro above.
 
 ## Open items
 
@@ -295,8 +325,8 @@ stretch row. These items are open or limited:
 - Noise is an estimate from .noise in each phase, because ngspice has no periodic noise analysis.
 - VR2 applied before VDD back-feeds VDD (2.4 to 3.5 mA in simulation) and is forbidden by the
   power-up rule.
-- Every block is simulated from its layout with capacitance only. The wires between the blocks are
-  estimates until the top cell is drawn.
+- Every block is simulated from its layout with capacitance only, and the wiring between the blocks
+  from the top cell's extraction with capacitance only.
 - The trim logic's timing uses the kit's fast Liberty at 1.95 V, 30 mV below the top of the supply
   range, and one set of extraction rules for both corners.
 - The model's settling misses the project's 0.5% row 30 ns after CLK falling at ss_cold, and the model
