@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ridcav_layout import LABEL, PIN, Sheet, snap, um
+from ridcav_layout import LABEL, PIN, Sheet, snap
 
 # outline and ring (um)
 # VSS runs on metal4 and VDD on metal5 over it, so both rings meet the outline and
