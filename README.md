@@ -33,11 +33,12 @@ The trim logic is RTL, synthesised and routed on its own.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 84ad828 on 2026-12-24,
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit dc82a8f on 2026-12-24,
 with ../shared beside it and an empty HOME. It runs `make test`: the unit tests, then `signoff run` on
-signoff/ridcav_core.toml and on signoff/ridcav.toml side by side. ridcav_core ended in SIGNOFF PASS and
-ridcav in SIGNOFF OPEN, whose one failing item, the project's row model_settling, stands in
-signoff/pending. All four planted faults were caught, and the run took 52 min 9 s on 8 cores. Every
+signoff/ridcav_core.toml, signoff/ridcav_macro.toml and signoff/ridcav.toml side by side. ridcav_core
+and ridcav_macro ended in SIGNOFF PASS and ridcav in SIGNOFF OPEN, whose one failing item, the
+project's row model_settling, stands in signoff/pending. All five planted faults were caught, and the
+run took 52 min 14 s on 8 cores. Every
 analog block is simulated from its extracted netlist (capacitance only) in every row, with the wiring
 between the blocks extracted from the top cell, so view "extracted" holds for every bench of the converter. The model rows
 compare the real-number model with that view; the logic rows run the RTL and its synthesised gates in
@@ -47,37 +48,37 @@ tables were written by `make results` (scripts/results_table.py) from that run's
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Worst at | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| settling_error | settle.error_pct_fs | <= 0.1 % FS | 0.0006261 | 0.0004715 | 0.002387 | ff_hot rate=2meg rest=600f | extracted | met |
+| settling_error | settle.error_pct_fs | <= 0.1 % FS | 0.0003766 | 0.0002434 | 0.001202 | ff_hot rate=2meg rest=100f | extracted | met |
 | opamp_dc_gain | opamp.gain_db | >= 60 dB | 68.96 | 70.12 | 65.32 | ff_hot | extracted | met |
-| phase_margin | loop.pm_deg | >= 55 deg | 70.68 | 76.71 | 63.85 | ff_hot code=0 cx=1640f phase=1 | extracted | met |
-| baseline_error | trim.baseline_error_ff | <= 20 fF | 7.262 | 9.857 | 2.24 | ss_cold rest=100f sample 11 | extracted | met |
-| nonlinearity | transfer.inl_pct_fs | <= 0.5 % FS | 0.00725 | 0.004993 | 0.01019 | ff_hot rest=100f | extracted | met |
+| phase_margin | loop.pm_deg | >= 55 deg | 71.08 | 77.11 | 64.24 | ff_hot code=0 cx=1640f phase=1 | extracted | met |
+| baseline_error | trim.baseline_error_ff | <= 20 fF | 7.118 | 9.706 | 2.376 | ss_cold rest=100f sample 11 | extracted | met |
+| nonlinearity | transfer.inl_pct_fs | <= 0.5 % FS | 0.007362 | 0.004914 | 0.01026 | ff_hot rest=100f | extracted | met |
 | startup_time | startup.settle_us | <= 2 us | 0 | 0 | 0 | tt | extracted | met |
-| supply_power | power.supply_mw | <= 1.1 mW | 0.7875 |  |  | tt | extracted | met |
-| model_error | model.error_pct_fs | <= 0.25 % FS | 0.02155 |  |  | tt | model against extracted | met |
-| span_typical | transfer.span_v | >= 0.792 and <= 0.808 V | 0.7985 |  |  | tt rest=600f | extracted | met |
-| span | transfer.span_v | >= 0.66 and <= 0.94 V | 0.7985 | 0.6999 | 0.9177 | ff_hot rest=100f | extracted | met |
+| supply_power | power.supply_mw | <= 1.1 mW | 0.7871 |  |  | tt | extracted | met |
+| model_error | model.error_pct_fs | <= 0.25 % FS | 0.01404 |  |  | tt | model against extracted | met |
+| span_typical | transfer.span_v | >= 0.792 and <= 0.808 V | 0.7965 |  |  | tt rest=600f | extracted | met |
+| span | transfer.span_v | >= 0.66 and <= 0.94 V | 0.7965 | 0.6984 | 0.915 | ff_hot rest=100f | extracted | met |
 | trim_logic_bench | logic.failures | <= 0 | 0 |  |  | tt | RTL and gates | met |
 | trim_logic_reset | logic.unknown_outputs | <= 0 | 0 |  |  | tt | RTL and gates | met |
 | trim_flow_violations | flow.violations | <= 0 | 0 |  |  | tt | routed gates | met |
 | trim_flow_setup_slack | flow.setup_slack_ns | >= 0 ns | 1.916 |  |  | tt | routed gates | met |
 | trim_flow_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.2589 |  |  | tt | routed gates | met |
-| input_noise | noise.input_ff_rms | <= 0.25 fF rms | 0.8202 | 0.7813 | 0.907 | ff_hot | extracted | missed (stretch) |
-| settling_error_4msps | settle.error_pct_fs | <= 0.1 % FS | 0.003757 | 0.009716 | 0.001962 | ss_cold rate=4meg rest=600f | extracted | met (stretch) |
+| input_noise | noise.input_ff_rms | <= 0.25 fF rms | 0.826 | 0.7874 | 0.9124 | ff_hot | extracted | missed (stretch) |
+| settling_error_4msps | settle.error_pct_fs | <= 0.1 % FS | 0.002134 | 0.008735 | 0.001202 | ss_cold rate=4meg rest=600f | extracted | met (stretch) |
 | cf_switch_ron | cfswitch.ron_max_ohm | <= 2000 ohm | 196.2 | 535.9 | 128.1 | ss_cold | extracted | met |
-| supply_power_corners | power.supply_mw | <= 1.1 mW | 0.7875 | 0.6086 | 1.003 | ff_hot | extracted | met |
-| startup_injector | startup.injector_pct | <= 1 % | 3.201e-05 | 2.836e-05 | 0.003932 | ff_hot | extracted | met |
+| supply_power_corners | power.supply_mw | <= 1.1 mW | 0.7871 | 0.6084 | 1.002 | ff_hot | extracted | met |
+| startup_injector | startup.injector_pct | <= 1 % | 3.836e-05 | 2.55e-05 | 0.003931 | ff_hot | extracted | met |
 | trim_rounding | trim.code_error | <= 0 | 0 | 0 | 0 | tt rest_lsb=31.9 | extracted | met |
-| model_settling | model.settling_error_pct_fs | <= 0.5 % FS | 0.2775 | 0.9025 | 0.2199 | ss_cold | model against extracted | missed |
-| stored_code | trim.residue_lsb | <= 0.65 LSB | 0.4824 | 0.1802 | 0.09961 | tt stored_rest=600f | extracted | met |
-| vout_hold | hold.hold_ns | >= 2 ns | 5.791 | 8.73 | 4.423 | ff_hot | extracted | met |
-| vout_hold_extremes | hold.hold_ns | >= 2 ns | 5.585 | 6.93 | 4.423 | ff_hot temp=85 vdd=1.98 | extracted | met |
-| phase_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.455 | 5.976 | 4.058 | ff_hot sample 2 | extracted | met |
-| phase_nonoverlap_extremes | phases.nonoverlap_ns | >= 1.5 ns | 4.005 | 4.901 | 3.24 | ff_hot temp=-20 vdd=1.98 | extracted | met |
-| reset_lead | phases.lead_ns | >= 0.5 ns | 1.715 | 2.387 | 1.383 | ff_hot sample 5 | extracted | met |
-| reset_lead_extremes | phases.lead_ns | >= 0.5 ns | 1.529 | 1.888 | 1.213 | ff_hot temp=-20 vdd=1.98 | extracted | met |
-| phase2_delay | phases.phase2_delay_ns | >= 8 ns | 11.85 | 16.21 | 9.928 | ff_hot sample 6 | extracted | met |
-| phase2_delay_extremes | phases.phase2_delay_ns | >= 8 ns | 10.77 | 13.25 | 8.607 | ff_hot temp=-20 vdd=1.98 | extracted | met |
+| model_settling | model.settling_error_pct_fs | <= 0.5 % FS | 0.2033 | 0.9042 | 0.2117 | ss_cold | model against extracted | missed |
+| stored_code | trim.residue_lsb | <= 0.65 LSB | 0.4712 | 0.1899 | 0.1133 | tt stored_rest=600f | extracted | met |
+| vout_hold | hold.hold_ns | >= 2 ns | 5.79 | 8.732 | 4.421 | ff_hot | extracted | met |
+| vout_hold_extremes | hold.hold_ns | >= 2 ns | 5.582 | 6.929 | 4.421 | ff_hot temp=85 vdd=1.98 | extracted | met |
+| phase_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.441 | 5.953 | 4.046 | ff_hot sample 2 | extracted | met |
+| phase_nonoverlap_extremes | phases.nonoverlap_ns | >= 1.5 ns | 3.991 | 4.886 | 3.229 | ff_hot temp=-20 vdd=1.98 | extracted | met |
+| reset_lead | phases.lead_ns | >= 0.5 ns | 1.703 | 2.369 | 1.374 | ff_hot sample 5 | extracted | met |
+| reset_lead_extremes | phases.lead_ns | >= 0.5 ns | 1.519 | 1.875 | 1.204 | ff_hot temp=-20 vdd=1.98 | extracted | met |
+| phase2_delay | phases.phase2_delay_ns | >= 8 ns | 11.83 | 16.18 | 9.913 | ff_hot sample 6 | extracted | met |
+| phase2_delay_extremes | phases.phase2_delay_ns | >= 8 ns | 10.76 | 13.23 | 8.594 | ff_hot temp=-20 vdd=1.98 | extracted | met |
 | trim_code_phase2_slack | flow.phase2_slack_ns | >= 0 ns | 1.916 |  |  | tt | routed gates | met |
 | comparator_offset | comparator.offset_mv | <= 6 mV | 2.247 | 2.249 | 2.757 | ff_hot sample 13 | extracted | met |
 | comparator_decision | comparator.decision_ns | <= 50 ns | 1.25 | 2.016 | 0.963 | ss_cold sample 13 | extracted | met |
@@ -88,14 +89,16 @@ gates nothing and stands in signoff/pending as out of reach for this scheme. The
 model_settling holds the real-number model to 0.5% of full scale of the transistors partway into phase 2;
 it misses at ss_cold, 30 ns after CLK falling, where VOUT turns from slewing to linear settling, and
 stands in signoff/pending after three recorded attempts (design notes). From 60 ns on the model is within
-0.22% at every corner. Noise is an estimate from .noise in each phase, because ngspice has no periodic
+0.21% at every corner. Noise is an estimate from .noise in each phase, because ngspice has no periodic
 noise analysis. The records too long for CI (linearity in 1 fF steps and a trim at every rest from 100
 to 600 fF, at each corner's parameters) run on the model with the parameters of this run's model bench
 and are kept in the Model records, written by `make records-from-signoff`. All of them are met.
 
-The span expected in silicon is 0.7997 to 0.7999 V at tt (0.7985 to 0.7986 V extracted), about
-0.701 V at ss_cold (0.6999 V) and 0.919 V at ff_hot (0.9177 V). It is the extracted span corrected
+The span expected in silicon is 0.7977 to 0.7978 V at tt (0.7965 to 0.7966 V extracted), about
+0.700 V at ss_cold (0.6984 V) and 0.916 V at ff_hot (0.9150 V). It is the extracted span corrected
 for the 1.8 fF of MIM excess that Magic counts in CF and silicon does not build (see Drawn blocks).
+The span fell by 2 mV at tt when the estimated wire loads gave way to the drawn ones, because the
+top's wiring puts 3.0 fF between SNS and VOUT, in parallel with CF (design notes, EXC beside SNS).
 
 The drawn blocks have their own configuration, signoff/ridcav_core.toml, with short rows on each block
 alone. The same run gave DRC with no error (KLayout's deck and Magic's rules), an LVS match for all five
@@ -105,10 +108,19 @@ cells and these rows:
 |---|---|---|---|---|---|---|---|---|
 | core_opamp_gain | opamp.gain_db | >= 60 dB | 68.96 | 70.12 | 65.32 | ff_hot | extracted | met |
 | core_bias_startup | bias_startup.settle_us | <= 2 us | 0 | 0 | 0 | tt | extracted | met |
-| core_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.53 | 6.129 | 4.09 | ff_hot | extracted | met |
+| core_nonoverlap | phases.nonoverlap_ns | >= 1.5 ns | 4.515 | 6.105 | 4.078 | ff_hot | extracted | met |
 | core_trim_msb | trim_array.msb_error_lsb | <= 0.15 LSB | 0.0007291 | 0.0006102 | 0.0008729 | ff_hot | extracted | met |
 | core_comparator_offset | comparator.offset_mv | <= 6 mV | 0.247 | 0.2489 | 0.2428 | ss_cold | extracted | met |
 | core_comparator_decision | comparator.decision_ns | <= 50 ns | 1.18 | 1.74 | 0.95 | ss_cold | extracted | met |
+
+The whole macro has its own configuration, signoff/ridcav_macro.toml. The same run gave DRC with no
+error on the top cell with its five blocks (KLayout's deck on one thread and Magic's rules), an LVS
+match against build/lvs/ridcav.spice, the extraction, a LEF that signoff's lef check accepts, the
+planted top fault caught by LVS, and this row on the flat extracted macro:
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Worst at | View | Status |
+|---|---|---|---|---|---|---|---|---|
+| macro_span | macro.span_v | >= 0.792 and <= 0.808 V | 0.7964 |  |  | tt | extracted | met |
 
 ## Drawn blocks
 
@@ -137,10 +149,10 @@ Magic's extraction for the kit counts metal4 over a top plate as capacitance to 
 is not there in silicon. With the generator's full metal4 plate that excess was 4.7% of a CF unit and
 4.4% of a Cc unit. Drawn this way it is 0.18 fF a unit (`make mim`, table in the design notes), 1.8 fF of
 the extracted CF. CF is sized from the kit's model plus the wiring outside the devices, so the span
-expected in silicon is the extracted span times CF extracted / (CF extracted - 1.8 fF), 0.7997 V at tt
-against 0.7985 V extracted. At ss_cold and ff_hot the correction takes CF at the kit's high and low
-MIM values with the wiring unscaled, so those two are estimates. With Cc as drawn the worst phase margin is 64.0 deg
-(ff_hot, phase 1, Cx 1640 fF). The redraw took 84 fF of Cc that was never there and about 1.9 deg of
+expected in silicon is the extracted span times CF extracted / (CF extracted - 1.8 fF), 0.7977 V at tt
+against 0.7965 V extracted. At ss_cold and ff_hot the correction takes CF at the kit's high and low
+MIM values with the wiring unscaled, so those two are estimates. With Cc as drawn the worst phase margin is 64.2 deg
+(ff_hot, phase 1, Cx 1640 fF, run on dc82a8f). The redraw took 84 fF of Cc that was never there and about 1.9 deg of
 margin, and the bias's lower current at ff_hot about 3.7 deg more.
 
 ## The macro
@@ -171,44 +183,49 @@ VSS label in the macro on one net over metal and vias; it is a 'tool:' item on s
 
 ## CI time
 
-The run took 52 min 9 s on 8 cores, over the specification's aim of 30 minutes. The two configurations
-run side by side (scripts/signoff_all.sh): ridcav_core on two cores, and ridcav on eight, which sets the
-time. Wall time is the configuration's whole `signoff run`, its faults included; row time is the CPU
-time of its rows' simulations alone (`make results`, scripts/cpu_time.py):
+The run took 52 min 14 s on 8 cores, over the specification's aim of 30 minutes. The three
+configurations run side by side (scripts/signoff_all.sh): ridcav_core and ridcav_macro on two cores
+each, and ridcav on eight, which sets the time. Wall time is the configuration's whole `signoff run`,
+its faults included; row time is the CPU time of its rows' simulations alone (`make results`,
+scripts/cpu_time.py):
 
 | Configuration | Wall time (min) | Row time (CPU min) |
 |---|---|---|
-| ridcav_core | 1.7 | 3 |
-| ridcav | 51.8 | 355 |
+| ridcav_core | 1.4 | 3 |
+| ridcav_macro | 1.2 | 1 |
+| ridcav | 51.9 | 321 |
 
-By bench, a command bench gives the CPU time of its simulations or tools and a deck gives the span from
-its deck file to the end of its log, which is close to CPU time because every ngspice run has one thread
-and no more runs than cores were started. The last column is the same table from the clean-clone run on
-8580477, before the trim array and the comparator were drawn:
+The macro's configuration runs for 1.2 minutes beside the others: DRC of the whole macro on one thread
+with KLayout and Magic (15 s), its flat extraction, the LEF check, one full-scale step on the extracted
+macro (the spec item, 67 s) and the top fault, which rebuilds every layout (7 s). By bench, a command bench gives
+the CPU time of its simulations or tools and a deck gives the span from its deck file to the end of its
+log, which is close to CPU time because every ngspice run has one thread and no more runs than cores
+were started. The last column is the same table from the clean-clone run on 84ad828, with the
+estimated wire loads between the blocks:
 
-| Bench | Rows | Runs | Time (s) | Before (s), run on 8580477 |
+| Bench | Rows | Runs | Time (s) | Before (s), run on 84ad828 |
 |---|---|---|---|---|
-| bias_startup | bias_startup | 48 | 24 | 25 |
-| cfswitch | cf_switch_ron | 3 | 15 | 13 |
-| comparator | comparator_offset, comparator_decision | 48 | 571 | 337 |
-| flow | trim_flow_violations, trim_flow_setup_slack, trim_flow_hold_slack, trim_code_phase2_slack | 1 | 86 | 100 |
-| hold | vout_hold, vout_hold_extremes | 15 | 737 | 673 |
-| logic | trim_logic_bench, trim_logic_reset | 1 | 59 | 56 |
-| loop | phase_margin | 24 | 716 | 361 |
-| model | model_error, model_settling | 3 | 1383 | 1168 |
-| noise | input_noise | 3 | 207 | 195 |
-| opamp | opamp_dc_gain | 3 | 6 | 4 |
-| phases | phase_nonoverlap, phase_nonoverlap_extremes, reset_lead, reset_lead_extremes, phase2_delay, phase2_delay_extremes | 60 | 453 | 336 |
-| power | supply_power, supply_power_corners | 3 | 213 | 153 |
-| settle | settling_error, settling_error_4msps | 12 | 1613 | 859 |
-| startup | startup_time, startup_injector | 3 | 423 | 299 |
-| transfer | nonlinearity, span_typical, span | 6 | 1109 | 860 |
-| trim | baseline_error, trim_rounding, stored_code | 156 | 13688 | 7704 |
-| all | | 389 | 21305 | 13143 |
+| bias_startup | bias_startup | 48 | 28 | 24 |
+| cfswitch | cf_switch_ron | 3 | 13 | 15 |
+| comparator | comparator_offset, comparator_decision | 48 | 526 | 571 |
+| flow | trim_flow_violations, trim_flow_setup_slack, trim_flow_hold_slack, trim_code_phase2_slack | 1 | 79 | 86 |
+| hold | vout_hold, vout_hold_extremes | 15 | 966 | 737 |
+| logic | trim_logic_bench, trim_logic_reset | 1 | 57 | 59 |
+| loop | phase_margin | 24 | 614 | 716 |
+| model | model_error, model_settling | 3 | 1724 | 1383 |
+| noise | input_noise | 3 | 195 | 207 |
+| opamp | opamp_dc_gain | 3 | 5 | 6 |
+| phases | phase_nonoverlap, phase_nonoverlap_extremes, reset_lead, reset_lead_extremes, phase2_delay, phase2_delay_extremes | 60 | 470 | 453 |
+| power | supply_power, supply_power_corners | 3 | 231 | 213 |
+| settle | settling_error, settling_error_4msps | 12 | 1435 | 1613 |
+| startup | startup_time, startup_injector | 3 | 391 | 423 |
+| transfer | nonlinearity, span_typical, span | 6 | 1005 | 1109 |
+| trim | baseline_error, trim_rounding, stored_code | 156 | 11517 | 13688 |
+| all |  | 389 | 19257 | 21305 |
 
-The trim bench is 64% of the row time. With the trim array and the comparator extracted its runs take
-88 s of CPU on average against 49 s on their schematics (run on commit 8580477, 7704 s in all), which
-moved the whole run from 34 to 52 minutes.
+The trim bench is 60% of the row time. Its runs take 74 s of CPU on average, against 88 s in the run
+on 84ad828 with the estimated wire loads. We have not traced the difference; the drawn wiring is the
+smaller of the two (13.7 against 60 fF on SNS, 17 to 31 against 40 fF on each phase).
 
 ## Ports
 

@@ -145,7 +145,7 @@ One conversion, as the ADC sees it:
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, `bash .ci/run` in a fresh clone of commit 84ad828 on 2026-12-24, with ../shared beside it and an empty HOME. signoff/ridcav_core.toml ended in SIGNOFF PASS, and signoff/ridcav.toml in SIGNOFF OPEN with one open item, the model's settling row (open items below). The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
+Every figure below comes from one sign-off run, `bash .ci/run` in a fresh clone of commit dc82a8f on 2026-12-24, with ../shared beside it and an empty HOME. signoff/ridcav_core.toml and signoff/ridcav_macro.toml ended in SIGNOFF PASS, and signoff/ridcav.toml in SIGNOFF OPEN with one open item, the model's settling row (open items below). The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Min and max cover the three
 corners, the row's conditions and, where marked, 16 fixed-seed mismatch samples at each corner. Typ is
 the worst value at tt. The view says what was simulated: "extracted" is the five drawn blocks from their
@@ -153,28 +153,28 @@ layouts (capacitance only), with the wiring between them extracted from the top 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
 |---|---|---|---|---|---|---|---|
-| Output span for 1040 fF | rests 100 and 600 fF | 0.6999 | 0.7985 | 0.9177 | V | >= 0.66 and <= 0.94 | extracted |
-| Nonlinearity, end-point line | 11 points over the full change | 0.004858 | 0.00725 | 0.01019 | % FS | <= 0.5 | extracted |
-| Settling error, full-scale step, 2 MS/s | rests 100 and 600 fF | 0.0002858 | 0.0006261 | 0.002387 | % FS | <= 0.1 | extracted |
-| Settling error, full-scale step, 4 MS/s | rests 100 and 600 fF | 0.0009261 | 0.003757 | 0.009716 | % FS | <= 0.1 (stretch) | extracted |
-| Baseline error after trim, referred to Cx | rests 100, 315 and 600 fF, 16 samples | 0.06355 | 7.262 | 9.857 | fF | <= 20 | extracted |
-| Input-referred noise, estimate from .noise | Cx 100 and 1640 fF | 0.6167 | 0.8202 | 0.907 | fF rms | <= 0.25 (stretch) | extracted |
-| Supply power | 2 MS/s, mid-scale Cx | 0.6086 | 0.7875 | 1.003 | mW | <= 1.1 | extracted |
+| Output span for 1040 fF | rests 100 and 600 fF | 0.6984 | 0.7965 | 0.915 | V | >= 0.66 and <= 0.94 | extracted |
+| Nonlinearity, end-point line | 11 points over the full change | 0.004834 | 0.007362 | 0.01026 | % FS | <= 0.5 | extracted |
+| Settling error, full-scale step, 2 MS/s | rests 100 and 600 fF | 0.0001432 | 0.0003766 | 0.001202 | % FS | <= 0.1 | extracted |
+| Settling error, full-scale step, 4 MS/s | rests 100 and 600 fF | 0.000226 | 0.002134 | 0.008735 | % FS | <= 0.1 (stretch) | extracted |
+| Baseline error after trim, referred to Cx | rests 100, 315 and 600 fF, 16 samples | 0.003264 | 7.118 | 9.706 | fF | <= 20 | extracted |
+| Input-referred noise, estimate from .noise | Cx 100 and 1640 fF | 0.622 | 0.826 | 0.9124 | fF rms | <= 0.25 (stretch) | extracted |
+| Supply power | 2 MS/s, mid-scale Cx | 0.6084 | 0.7871 | 1.002 | mW | <= 1.1 | extracted |
 | Bias start-up after a 10 us supply ramp |  | 0 | 0 | 0 | us | <= 2 | extracted |
 | Op-amp DC gain | VOUT 0.35 and 1.29 V | 65.32 | 68.96 | 70.5 | dB | >= 60 | extracted |
-| Loop-gain phase margin in the converter | each phase, Cx 100 and 1640 fF, code 0 and 63 | 63.85 | 70.68 | 101.7 | deg | >= 55 | extracted |
-| VOUT hold after CLK rising | both ends of the output range, supply and temperature ends | 4.423 | 5.585 | 8.73 | ns | >= 2 | extracted |
-| Phase non-overlap | 16 samples, supply and temperature ends | 3.24 | 4.005 | 6.444 | ns | >= 1.5 | extracted |
+| Loop-gain phase margin in the converter | each phase, Cx 100 and 1640 fF, code 0 and 63 | 64.24 | 71.08 | 102 | deg | >= 55 | extracted |
+| VOUT hold after CLK rising | both ends of the output range, supply and temperature ends | 4.421 | 5.582 | 8.732 | ns | >= 2 | extracted |
+| Phase non-overlap | 16 samples, supply and temperature ends | 3.229 | 3.991 | 6.423 | ns | >= 1.5 | extracted |
 | Comparator offset | 16 samples | 0.243 | 2.247 | 2.757 | mV | <= 6 | extracted |
 | Comparator decision after CLK rising | overdrive below 0.5 mV, 16 samples | 0.88 | 1.25 | 2.016 | ns | <= 50 | extracted |
 | CF switch on-resistance | worst over VOUT 0.34 to 1.29 V | 128.1 | 196.2 | 535.9 | ohm | <= 2000 | extracted |
-| Stored code residue | 600 fF rest, code on code_static after reset | 0.09961 | 0.4824 | 0.4824 | LSB | <= 0.65 | extracted |
-| Model against transistors | Cx sweep at rests 100 and 600 fF, tt only | 0.02155 | 0.02155 | 0.02155 | % FS | <= 0.25 | model against extracted |
-| Model against transistors in phase 2 | full-scale step, 30 to 125.5 ns after CLK falling | 0.2199 | 0.2775 | 0.9025 | % FS | <= 0.5 | model against extracted |
+| Stored code residue | 600 fF rest, code on code_static after reset | 0.1133 | 0.4712 | 0.4712 | LSB | <= 0.65 | extracted |
+| Model against transistors | Cx sweep at rests 100 and 600 fF, tt only | 0.01404 | 0.01404 | 0.01404 | % FS | <= 0.25 | model against extracted |
+| Model against transistors in phase 2 | full-scale step, 30 to 125.5 ns after CLK falling | 0.2033 | 0.2033 | 0.9042 | % FS | <= 0.5 | model against extracted |
 
-The span follows CF's absolute value. At tt it is 0.7985 V extracted and 0.7997 V expected in silicon,
+The span follows CF's absolute value. At tt it is 0.7965 V extracted and 0.7977 V expected in silicon,
 because Magic's extraction counts 1.8 fF between CF's plates that the MIM units do not build (the
-design notes' MIM table). Supply power is 1.003 mW at most, at ff_hot, and 0.609 mW at least, at
+design notes' MIM table). Supply power is 1.002 mW at most, at ff_hot, and 0.608 mW at least, at
 ss_cold.
 
 The trim logic, in the same run: its self-checking testbench around the model found no failure in 200
@@ -250,29 +250,29 @@ slewing, the scale of tau and the turn's time constant. The model takes each of 
 two steps. None of the waveforms that the rows compare against is fitted.
 
 The model bench's parameters at the three corners, from that run's model bench (signoff run on commit
-84ad828, five blocks extracted), and the model against the transistors:
+dc82a8f, five blocks extracted with the drawn top's wire loads), and the model against the transistors:
 
 | Parameter | ss_cold | tt | ff_hot | Unit |
 |---|---|---|---|---|
-| CF | 1335.9 | 1170.5 | 1018.0 | fF |
-| CR unit | 14.777 | 12.340 | 10.202 | fF |
-| Half unit | 8.323 | 6.676 | 5.528 | fF |
-| Offset referred to Cx | 8.44 | 10.91 | 13.19 | fF |
+| CF | 1339.0 | 1173.7 | 1020.9 | fF |
+| CR unit | 14.775 | 12.336 | 10.202 | fF |
+| Half unit | 8.380 | 6.785 | 5.541 | fF |
+| Offset referred to Cx | 8.57 | 11.03 | 13.34 | fF |
 | Op-amp DC gain, VOUT 0.35 V / 1.29 V | 70.5 / 70.1 | 69.0 / 70.0 | 65.3 / 67.4 | dB |
-| Phase 2 loop crossover, Cx 100 / 1640 fF | 22.2 / 14.9 | 23.1 / 15.2 | 22.3 / 14.5 | MHz |
+| Phase 2 loop crossover, Cx 100 / 1640 fF | 22.7 / 15.1 | 23.5 / 15.4 | 22.8 / 14.7 | MHz |
 | CLK falling to the phase 2 switches | 16.6 | 12.0 | 10.0 | ns |
-| Slew rate, code 0 / code 63 step | 51.6 / 55.4 | 66.0 / 65.2 | 78.5 / 70.1 | V/us |
-| VOUT hold after CLK rising | 8.73 | 5.84 | 4.45 | ns |
+| Slew rate, code 0 / code 63 step | 52.1 / 55.9 | 66.7 / 65.7 | 79.8 / 71.0 | V/us |
+| VOUT hold after CLK rising | 8.71 | 5.85 | 4.44 | ns |
 | Comparator offset, no mismatch | 0.25 | 0.25 | 0.24 | mV |
 | Comparator decision after CLK rising | 1.74 | 1.18 | 0.95 | ns |
-| Model against transistors, Cx sweep | 0.0049 | 0.0216 | 0.0489 | % FS |
-| Model against transistors, 30 ns after CLK falling | 0.903 | 0.278 | 0.220 | % FS |
-| Model against transistors, 60 to 125.5 ns after CLK falling | 0.100 | 0.085 | 0.219 | % FS |
+| Model against transistors, Cx sweep | 0.0079 | 0.0140 | 0.0484 | % FS |
+| Model against transistors, 30 ns after CLK falling | 0.904 | 0.203 | 0.202 | % FS |
+| Model against transistors, 60 to 125.5 ns after CLK falling | 0.100 | 0.068 | 0.212 | % FS |
 
 The fitted lag, end of slewing, scale of tau and turn time constant are in the model records.
 
 The specification's row holds the model within 0.25% of full scale of the transistors over the Cx sweep
-at tt. Through phase 2 the model is within 0.22% of full scale of the transistors from 60 ns after CLK falling at
+at tt. Through phase 2 the model is within 0.21% of full scale of the transistors from 60 ns after CLK falling at
 every corner, the 4 MS/s sample included. At 30 ns, while VOUT is still turning from slewing to linear
 settling, it is off by up to 0.90%, which misses the project's 0.5% row at ss_cold (open item
 below). The other SNS capacitance (600 fF, mostly the sensor lead) is a fixed estimate, because it only
@@ -293,8 +293,8 @@ with the five blocks extracted. Each picture names its run at the bottom.
 ![VOUT against Cx at the trimmed code](curve_transfer.png)
 
 VOUT at the ADC's sample against Cx, from the rest to the rest plus 1040 fF, at the code that a trim
-gives. The span follows CF's absolute value, which moves with the MIM corner (0.700 V at ss_cold,
-0.918 V at ff_hot).
+gives. The span follows CF's absolute value, which moves with the MIM corner (0.698 V at ss_cold,
+0.915 V at ff_hot).
 
 ![Settling after a full-scale step](curve_settling.png)
 
