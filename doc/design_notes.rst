@@ -531,8 +531,9 @@ EXC beside SNS
    to the sensor as a fixed part of Cx. The drop now runs next to the op-amp
    with VOUT between it and EXC, and EXC to SNS is 0.15 fF. SNS to VOUT is
    3.0 fF now, in parallel with CF, which lowers the span by about 0.26%.
-   span_typical read 0.7965 V at tt in a scratch run on the drawn top's wire
-   loads, against 0.7985 V on the estimated ones.
+   In the clean-clone run on dc82a8f span_typical read 0.7965 V at tt,
+   against 0.7985 V on the estimated wire loads in the run on 84ad828, and
+   the model bench's CF at tt rose from 1170.5 to 1173.7 fF.
 
 Wire loads from the drawing
    ``make wires`` extracts the top cell's own shapes with the blocks left
