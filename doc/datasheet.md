@@ -129,7 +129,7 @@ sampling capacitor is reset to VR1 in phase 1 and connected to VOUT in phase 2.
 | VOUT hold after CLK rising (50%), within 0.1% of the span | 2 | | | ns | 4.4 ns or more in simulation |
 | ADC switch opens after CLK rising (50%) | | 1 | 2 | ns | |
 | CODE and TRIM settled after CLK falling (50%) | | | 6 | ns | 4.08 ns in the routed logic at the slow corner and 1.36 ns at the fast, with a 5% derate. The flow holds them 2 ns ahead of the earliest phase 2 start |
-| CMP valid after CLK rising | | | 1.25 | ns | limit 50 ns; the logic reads CMP at the next CLK falling |
+| CMP valid after CLK rising | | 1.25 | 2.016 | ns | limit 50 ns; the logic reads CMP at the next CLK falling |
 | CMP held | | | | | for the period, and 0 while TRIM is low |
 
 The delay and phase 2 length come from the phases bench in the sign-off run named under electrical
